@@ -27,18 +27,21 @@ signoff: setup
 test: pytest signoff
 
 # CROSSINGS OF THE RANGES, OUTSIDE CI
-# One corner after another, since runs of one bench share a folder.
+# One corner after another, since runs of one bench share a folder. signoff sim
+# exits 0 when a figure is not measured, so the logs are searched for that.
 CROSSINGS := ss_cold_hv ff_hot_lv ss_hot_res_low ff_cold_res_high
-CROSSING_BENCHES := sparam noise compression testmode startup power
+CROSSING_BENCHES := sparam noise compression testmode power func stability startup
 
 crossings: setup
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	    for corner in $(CROSSINGS); do \
-	        signoff sim sweeps/crossings.toml $$bench --corner $$corner; \
+	        signoff sim sweeps/crossings.toml $$bench --corner $$corner \
+	            || echo "crossing run failed: $$bench at $$corner"; \
 	    done > build/crossings/$$bench.log 2>&1 & \
 	done; wait
 	grep -h '^row' build/crossings/*.log | grep -v power_tt
+	! grep -h 'not measured\|crossing run failed' build/crossings/*.log
 
 # LOCKED LIMITS, COPIED FROM THE SHARED LOCK (NOT USED BY CI)
 lock:

@@ -1,6 +1,7 @@
 neeband return ratios of the global loop and the RF2 loop, Tian probes
-* The core is wired here from its leaf blocks, as in top/neeband.spice, with a
-* probe at the first-stage input (global loop) and one between D1 and Cc (RF2 loop).
+* The blocks are wired here as in top/neeband.spice, with a probe between RFIN
+* and the first-stage input IN1 (global loop) and one between D1 and the Cc pin
+* CC (RF2 loop). These pin pairs of the core are joined in the top level.
 
 * SUPPLY AND CONTROL PINS
 vdd VDD 0 {vdd}
@@ -9,15 +10,13 @@ vtsel TSEL 0 0
 vtp TP 0 0.9
 
 * CORE WITH PROBES
-xstage1 RFIN_S1 D1 VB1 REPG1 TP VDD 0 stage1
-xstage2 D1_CC D1 RFOUT S2 VB2 REPG2 TP VDD 0 stage2
-xfbnet S2 RFIN fbnet
+xcore RFIN IN1 D1 CC D1 RFOUT VB1 VB2 REPG1 REPG2 TP VDD VDD 0 core
 xbias VB1 VB2 VDD 0 bias
 xtestmux VB1 VB2 REPG1 REPG2 TEST TSEL VDD 0 testmux
 
-vprobe_global RFIN RFIN_S1 dc 0 ac 0
+vprobe_global RFIN IN1 dc 0 ac 0
 iprobe_global 0 RFIN dc 0 ac 0
-vprobe_rf2 D1 D1_CC dc 0 ac 0
+vprobe_rf2 D1 CC dc 0 ac 0
 iprobe_rf2 0 D1 dc 0 ac 0
 
 * 50-OHM TERMINATIONS AND PADS

@@ -1,4 +1,8 @@
 neeband test mode, replica currents on the tester pad at 0.9 V
+* The blocks are wired here as in top/neeband.spice, with ammeters in the two
+* load supplies (VDD1 feeds RD, VDD2 feeds RL) and in the link from RF2 to D1.
+* A stage's drain current is its load current plus or minus the RF2 current,
+* so the figures need no device probe and hold on the extracted core.
 .include top/neeband.spice
 
 * SUPPLY AND TESTER
@@ -10,8 +14,15 @@ rtest TESTD TEST 1k
 rtsel TSELD TSEL 1k
 vtp TP 0 0.9
 
-* DEVICE UNDER TEST, RF PORTS TERMINATED
-x1 RFIN RFOUT TP TEST TSEL VDD 0 neeband
+* BLOCKS WITH AMMETERS
+xcore RFIN RFIN D1 D1 F2 RFOUT VB1 VB2 REPG1 REPG2 TP VDD1 VDD2 0 core
+xbias VB1 VB2 VDD 0 bias
+xtestmux VB1 VB2 REPG1 REPG2 TEST TSEL VDD 0 testmux
+vload1 VDD VDD1 0
+vload2 VDD VDD2 0
+vrf2 F2 D1 0
+
+* RF PORTS TERMINATED
 cpad_in RFIN 0 100f
 cpad_out RFOUT 0 100f
 rsource P1 0 50
@@ -21,59 +32,19 @@ rload P2 0 50
 
 .control
 set num_threads=1
-save v(x1.D1) v(RFOUT) i(vtp)
-save @m.x1.xstage1.xu1.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage1.xu2.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage1.xu3.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage1.xu4.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage1.xu5.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage1.xu6.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage1.xu7.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage1.xu8.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage1.xu9.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage1.xu10.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage1.xu11.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage1.xu12.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage1.xu13.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage1.xu14.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage1.xu15.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage1.xu16.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage1.xu17.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage1.xu18.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage1.xu19.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage1.xu20.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage2.xu1.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage2.xu2.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage2.xu3.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage2.xu4.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage2.xu5.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage2.xu6.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage2.xu7.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage2.xu8.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage2.xu9.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage2.xu10.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage2.xu11.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage2.xu12.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage2.xu13.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage2.xu14.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage2.xu15.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage2.xu16.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage2.xu17.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage2.xu18.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage2.xu19.xm.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xstage2.xu20.xm.msky130_fd_pr__nfet_01v8[id]
+save v(d1) v(rfout) i(vtp) i(vload1) i(vload2) i(vrf2)
 tran 0.5n 200n
 
 * STAGE AND REPLICA CURRENTS
-let istage1 = @m.x1.xstage1.xu1.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage1.xu2.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage1.xu3.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage1.xu4.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage1.xu5.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage1.xu6.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage1.xu7.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage1.xu8.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage1.xu9.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage1.xu10.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage1.xu11.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage1.xu12.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage1.xu13.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage1.xu14.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage1.xu15.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage1.xu16.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage1.xu17.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage1.xu18.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage1.xu19.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage1.xu20.xm.msky130_fd_pr__nfet_01v8[id]
-let istage2 = @m.x1.xstage2.xu1.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage2.xu2.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage2.xu3.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage2.xu4.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage2.xu5.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage2.xu6.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage2.xu7.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage2.xu8.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage2.xu9.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage2.xu10.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage2.xu11.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage2.xu12.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage2.xu13.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage2.xu14.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage2.xu15.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage2.xu16.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage2.xu17.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage2.xu18.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage2.xu19.xm.msky130_fd_pr__nfet_01v8[id] + @m.x1.xstage2.xu20.xm.msky130_fd_pr__nfet_01v8[id]
+let istage1 = i(vload1) + i(vrf2)
+let istage2 = i(vload2) - i(vrf2)
 let ipad = -i(vtp)
 meas tran stage1_ma find istage1 at=90n
 meas tran replica1_ma find ipad at=90n
-meas tran d1_v find v(x1.D1) at=90n
+meas tran d1_v find v(d1) at=90n
 meas tran stage2_ma find istage2 at=190n
 meas tran replica2_ma find ipad at=190n
-meas tran d2_v find v(RFOUT) at=190n
+meas tran d2_v find v(rfout) at=190n
 
 let stage1_err = 100 * abs(20 * replica1_ma - stage1_ma) / stage1_ma
 let stage2_err = 100 * abs(20 * replica2_ma - stage2_ma) / stage2_ma

@@ -1,19 +1,24 @@
-* STAGE 2 UNIT
+* STAGE 2 SLICE
 * The twenty stage slices share S2, which also carries CS2 and the global
 * feedback. The reference and replica slices each have a source node of their own.
+* Every res_generic_po carries its end resistance in r, as in stage1.
 .subckt stage2_unit d g s VSS
-xm d g s VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=10
-+ ad=2.9 as=3.48 pd=2.9 ps=7.48                  ; 300 uA, L=0.25 for gm/gds near 60 and a light load on D1
-xr s VSS sky130_fd_pr__res_generic_po w=2 l=8.07   ; 200 ohm, RS2 = 10 ohm over 20 slices
+xm d g s VSS sky130_fd_pr__nfet_01v8 w=20 l=0.2 nf=10
++ ad=2.9 as=3.48 pd=2.9 ps=7.48                    ; 250 uA, short L keeps gm2 up and the load on D1 light
+xr s VSS sky130_fd_pr__res_generic_po w=4 l=15.22
++ r={2*rcp1/10+sw_rp1/3.93}                       ; 228 ohm with its ends, RS2 = 11.4 ohm over 20 slices
 .ends stage2_unit
 
 .subckt stage2 D1 F2 RFOUT S2 VB2 REPG2 TP VDD VSS
 
 * INTERSTAGE COUPLING AND GATE BIAS
-xcc G2 D1 sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2    ; 8 pF, bottom plate on D1
-xrb2 VB2 G2 VSS sky130_fd_pr__res_high_po w=1 l=29.6  ; 10 kohm
+xcc1 G2 D1 sky130_fd_pr__cap_mim_m3_1 w=28 l=28      ; 4 x 1.6 pF, bottom plates on D1
+xcc2 G2 D1 sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcc3 G2 D1 sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcc4 G2 D1 sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xrb2 VB2 G2 VSS sky130_fd_pr__res_high_po w=0.69 l=21  ; 11 kohm at a drawn width
 
-* M2 AS TWENTY SLICES, 6 mA
+* M2 AS TWENTY SLICES, 5 MA
 xu1 RFOUT G2 S2 VSS stage2_unit
 xu2 RFOUT G2 S2 VSS stage2_unit
 xu3 RFOUT G2 S2 VSS stage2_unit
@@ -36,16 +41,18 @@ xu19 RFOUT G2 S2 VSS stage2_unit
 xu20 RFOUT G2 S2 VSS stage2_unit
 
 * LOAD, LOCAL FEEDBACK AND SOURCE PEAKING
-xrl VDD RFOUT sky130_fd_pr__res_generic_po w=8 l=24.7    ; 150 ohm, puts RFOUT at 0.9 V with 6 mA
-xrf2 RFOUT F2 sky130_fd_pr__res_generic_po w=2 l=44.4    ; 1.1 kohm shunt feedback, sets the D1 pole
-xcs2 S2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  ; 1 pF, shorts RS2 above 15 GHz for peaking
+xrl VDD RFOUT sky130_fd_pr__res_generic_po w=12 l=41.97
++ r={2*rcp1/32+sw_rp1/11.93}                      ; 183 ohm puts RFOUT at 0.9 V with 5 mA
+xrf2 RFOUT F2 sky130_fd_pr__res_generic_po w=4 l=29.25
++ r={2*rcp1/10+sw_rp1/3.93}                       ; 400 ohm, output match from feedback rather than from RL
+xcs2 S2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF, shorts RS2 above 15 GHz for peaking
 
 * REFERENCE AND REPLICA
 xref VB2 VB2 sref VSS stage2_unit                     ; diode slice, the bias forces ID2/20 into it
 xrep TP REPG2 srep VSS stage2_unit                    ; 1:20 replica, drain on the test pad
 
 * WIRE LOADS
-* Estimates until the stage is drawn. The bottom plate of Cc sits on D1.
+* Estimates until the stage is drawn. The bottom plates of Cc sit on D1.
 cw_d1 D1 VSS 80f
 cw_g2 G2 VSS 15f
 cw_d2 RFOUT VSS 40f
