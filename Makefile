@@ -2,7 +2,7 @@ VENV   := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup sparam pytest signoff test crossings lock clean
+.PHONY: setup layout layout-plot sparam pytest signoff test crossings schematic wiring lock clean
 
 # PYTHON ENVIRONMENT
 $(VENV)/.done: requirements.txt
@@ -12,8 +12,26 @@ $(VENV)/.done: requirements.txt
 
 setup: $(VENV)/.done
 
+# DRAWN CORE
+# Magic draws stage1, stage2 and fbnet from the kit's generators and joins them
+# into build/gds/core.gds; build/layout holds the cells on the way.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/gds/core.gds: layout/common.tcl layout/stage1.tcl layout/stage2.tcl layout/fbnet.tcl layout/core.tcl
+	rm -rf build/layout
+	mkdir -p build
+	$(MAGIC) layout/core.tcl > build/magic.log 2>&1 || { tail -20 build/magic.log; exit 1; }
+	@if grep -q -i "^Error" build/magic.log; then grep -i "^Error" build/magic.log; exit 1; fi
+	test -s $@
+
+layout: build/gds/core.gds
+
+# doc/layout.png, drawn by KLayout from the GDS with the kit's layer colours
+layout-plot: layout
+	LAYOUT_GDS=build/gds/core.gds LAYOUT_PNG=doc/layout.png LAYOUT_WIDTH=1400 $(PYTHON_EXE) layout/png.py
+
 # MAIN JOB: S-PARAMETERS AT THE TYPICAL CORNER, WITH THE PLOT
-sparam: setup
+sparam: setup layout
 	signoff sim signoff/neeband.toml sparam --corner tt
 	$(PYTHON) -m analysis.plot_sparam build/signoff/neeband.sim.sparam/spec/sparam/tt/neeband.s2p build/sparam_tt.png
 
@@ -21,8 +39,11 @@ sparam: setup
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
-	signoff run signoff/neeband.toml
+signoff: setup layout
+	status=0; \
+	signoff run signoff/core.toml || status=1; \
+	signoff run signoff/neeband.toml || status=1; \
+	exit $$status
 
 test: pytest signoff
 
@@ -32,7 +53,7 @@ test: pytest signoff
 CROSSINGS := ss_cold_hv ff_hot_lv ss_hot_res_low ff_cold_res_high
 CROSSING_BENCHES := sparam noise compression testmode power func stability startup
 
-crossings: setup
+crossings: setup layout
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	    for corner in $(CROSSINGS); do \
@@ -42,6 +63,30 @@ crossings: setup
 	done; wait
 	grep -h '^row' build/crossings/*.log | grep -v power_tt
 	! grep -h 'not measured\|crossing run failed' build/crossings/*.log
+
+# SCHEMATIC COLUMN, OUTSIDE CI
+# Every bench at the locked corners on the schematic netlists, so that the
+# cost of the layout can be read beside the extracted rows of signoff run. A
+# missed row exits 1 and is printed with the others, a run that failed exits
+# higher.
+LOCKED_CORNERS := tt ss_cold ss_hot ff_cold
+
+schematic: setup
+	mkdir -p build/schematic
+	for bench in $(CROSSING_BENCHES); do \
+	    for corner in $(LOCKED_CORNERS); do \
+	        signoff sim signoff/neeband.toml $$bench --corner $$corner --schematic \
+	            --out build/schematic/$$bench; \
+	        [ $$? -le 1 ] || echo "schematic run failed: $$bench at $$corner"; \
+	    done > build/schematic/$$bench.log 2>&1 & \
+	done; wait
+	grep -h '^row' build/schematic/*.log
+	! grep -h 'not measured\|schematic run failed' build/schematic/*.log
+
+# WIRING OF THE EXTRACTED CORE, OUTSIDE CI
+wiring: setup layout
+	signoff extract signoff/core.toml core
+	$(PYTHON) -m analysis.wiring build/extracted/core.spice
 
 # LOCKED LIMITS, COPIED FROM THE SHARED LOCK (NOT USED BY CI)
 lock:

@@ -24,9 +24,12 @@ cblock_out RFOUT P2 100p
 rload P2 0 50
 
 * HEADROOM PROBES
-* One kit device of each slice size is driven at the terminal voltages of the
-* first slice of its stage once the run has settled, and gives VDSAT. The
-* extracted core renumbers its devices, so its own VDSAT cannot be read.
+* One kit device of each slice size is driven at the terminal voltages of a
+* slice of its stage once the run has settled, and gives VDSAT. The extracted
+* core renumbers its devices, so its own VDSAT cannot be read. Stage 1's source
+* voltage is read on the reference slice, which carries the current of each
+* stage slice, since the twenty stage slices' source nets have no names once
+* extracted.
 xprobe1 pd1 pg1 ps1 0 sky130_fd_pr__nfet_01v8 w=24 l=0.2 nf=8 ad=3.48 as=4.35 pd=2.32 ps=8.9
 xprobe2 pd2 pg2 ps2 0 sky130_fd_pr__nfet_01v8 w=20 l=0.2 nf=10 ad=2.9 as=3.48 pd=2.9 ps=7.48
 vpd1 pd1 0 0
@@ -39,7 +42,10 @@ vps2 ps2 0 0
 .control
 set num_threads=1
 save i(vdd) v(vdd) v(d1) v(rfout) v(vb1) v(vb2) v(xcore.s2) i(vload1) i(vload2) i(vrf2)
-save v(xcore.xstage1.g1) v(xcore.xstage1.xu1.s) v(xcore.xstage2.g2)
+save v(xcore.xstage1.g1) v(xcore.xstage1.xref.s) v(xcore.xstage2.g2)
+* The KLU solver runs this deck faster than the default one on the extracted
+* core (401 s against 460 s at tt with its 30 mismatch samples, timed once).
+option klu
 tran 1n 2u uic
 
 * SUPPLY POWER OVER THE LAST 100 NS
@@ -59,7 +65,7 @@ meas tran op_vb1_v find v(vb1) at=2u
 meas tran op_vb2_v find v(vb2) at=2u
 meas tran op_s2_v find v(xcore.s2) at=2u
 meas tran g1_v find v(xcore.xstage1.g1) at=2u
-meas tran s1_v find v(xcore.xstage1.xu1.s) at=2u
+meas tran s1_v find v(xcore.xstage1.xref.s) at=2u
 meas tran g2_v find v(xcore.xstage2.g2) at=2u
 
 * VDSAT OF EACH SLICE AT ITS TERMINAL VOLTAGES

@@ -33,6 +33,8 @@ rload P2 0 50
 .control
 set num_threads=1
 save v(d1) v(rfout) i(vtp) i(vload1) i(vload2) i(vrf2)
+* The default solver: with KLU one run of this deck on the extracted core
+* took 7 to 10 minutes, against 12 s without.
 tran 0.5n 200n
 
 * STAGE AND REPLICA CURRENTS

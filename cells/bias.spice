@@ -21,8 +21,8 @@ xmp2 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 p
 
 * OUTPUT MIRROR
 * Every mirror finger is 8 um wide, so the ratios hold whatever the model bin.
-xmo1 VB1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=448 l=2 nf=56 ad=64.96 as=67.28 pd=16.24 ps=32.82  ; 28 units, 350 uA into the stage 1 reference
-xmo2 VB2 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=320 l=2 nf=40 ad=46.4 as=48.72 pd=11.6 ps=28.18    ; 20 units, 250 uA into the stage 2 reference
+xmo1 VB1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=480 l=2 nf=60 ad=69.6 as=71.92 pd=17.4 ps=33.98   ; 30 units, 375 uA into the stage 1 reference
+xmo2 VB2 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=288 l=2 nf=36 ad=41.76 as=44.08 pd=10.44 ps=27.02  ; 18 units, 225 uA into the stage 2 reference
 
 * START-UP
 * Probe the start-up current at @m.xbias.xmsu.msky130_fd_pr__nfet_01v8[id] and the sense current at @m.xbias.xmsp.msky130_fd_pr__pfet_01v8[id]

@@ -4,10 +4,10 @@
 * Every res_generic_po carries its end resistance in r: the kit's rcp1 over the
 * contacts of each end, and 0.5 um of end poly between the body and the contacts.
 .subckt stage1_unit d g VSS
-xm d g s VSS sky130_fd_pr__nfet_01v8 w=24 l=0.2 nf=8
-+ ad=3.48 as=4.35 pd=2.32 ps=8.9                   ; 350 uA, L=0.2 trades NF against the replica's drain sensitivity
-xr s VSS sky130_fd_pr__res_generic_po w=12 l=4.67
-+ r={2*rcp1/32+sw_rp1/11.93}                      ; 32 ohm with its ends, RS1 = 1.6 ohm over 20 slices
+xm d g s VSS sky130_fd_pr__nfet_01v8 w=24 l=0.18 nf=8
++ ad=3.48 as=4.35 pd=2.32 ps=8.9                   ; 375 uA, L=0.18 trades NF against the replica's drain sensitivity
+xr s VSS sky130_fd_pr__res_generic_po w=12 l=1.65
++ r={2*rcp1/32+sw_rp1/11.93}                      ; 20 ohm with its ends at the least drawn length, the contacts of the slice add about 4
 .ends stage1_unit
 
 .subckt stage1 RFIN D1 VB1 REPG1 TP VDD VSS
@@ -19,7 +19,7 @@ xcin3 G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xcin4 G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xrb1 VB1 G1 VSS sky130_fd_pr__res_high_po w=0.69 l=21  ; 11 kohm at a drawn width, noise share under 0.5%
 
-* M1 AS TWENTY SLICES, 7 MA
+* M1 AS TWENTY SLICES, 7.5 MA
 xu1 D1 G1 VSS stage1_unit
 xu2 D1 G1 VSS stage1_unit
 xu3 D1 G1 VSS stage1_unit
@@ -42,17 +42,11 @@ xu19 D1 G1 VSS stage1_unit
 xu20 D1 G1 VSS stage1_unit
 
 * DRAIN LOAD
-xrd VDD D1 sky130_fd_pr__res_generic_po w=16 l=39.48
-+ r={2*rcp1/44+sw_rp1/15.93}                      ; 129 ohm puts D1 at 0.9 V with 7 mA, 16 um wide for the current
+xrd VDD D1 sky130_fd_pr__res_generic_po w=16 l=38.83
++ r={2*rcp1/44+sw_rp1/15.93}                      ; 127 ohm, D1 0.87 V at tt centres the replica's drain offset, 16 um wide for 7.5 mA
 
 * REFERENCE AND REPLICA
 xref VB1 VB1 VSS stage1_unit                          ; diode slice, the bias forces ID1/20 into it
 xrep TP REPG1 VSS stage1_unit                         ; 1:20 replica, drain on the test pad
-
-* WIRE LOADS
-* Estimates until the stage is drawn. The MIM bottom plates of Cin sit on RFIN.
-cw_rfin RFIN VSS 80f
-cw_g1 G1 VSS 15f
-cw_d1 D1 VSS 30f
 
 .ends stage1

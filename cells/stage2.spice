@@ -4,7 +4,7 @@
 * Every res_generic_po carries its end resistance in r, as in stage1.
 .subckt stage2_unit d g s VSS
 xm d g s VSS sky130_fd_pr__nfet_01v8 w=20 l=0.2 nf=10
-+ ad=2.9 as=3.48 pd=2.9 ps=7.48                    ; 250 uA, short L keeps gm2 up and the load on D1 light
++ ad=2.9 as=3.48 pd=2.9 ps=7.48                    ; 225 uA, short L keeps gm2 up and the load on D1 light
 xr s VSS sky130_fd_pr__res_generic_po w=4 l=15.22
 + r={2*rcp1/10+sw_rp1/3.93}                       ; 228 ohm with its ends, RS2 = 11.4 ohm over 20 slices
 .ends stage2_unit
@@ -18,7 +18,7 @@ xcc3 G2 D1 sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xcc4 G2 D1 sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xrb2 VB2 G2 VSS sky130_fd_pr__res_high_po w=0.69 l=21  ; 11 kohm at a drawn width
 
-* M2 AS TWENTY SLICES, 5 MA
+* M2 AS TWENTY SLICES, 4.5 MA
 xu1 RFOUT G2 S2 VSS stage2_unit
 xu2 RFOUT G2 S2 VSS stage2_unit
 xu3 RFOUT G2 S2 VSS stage2_unit
@@ -41,21 +41,14 @@ xu19 RFOUT G2 S2 VSS stage2_unit
 xu20 RFOUT G2 S2 VSS stage2_unit
 
 * LOAD, LOCAL FEEDBACK AND SOURCE PEAKING
-xrl VDD RFOUT sky130_fd_pr__res_generic_po w=12 l=41.97
-+ r={2*rcp1/32+sw_rp1/11.93}                      ; 183 ohm puts RFOUT at 0.9 V with 5 mA
-xrf2 RFOUT F2 sky130_fd_pr__res_generic_po w=4 l=29.25
-+ r={2*rcp1/10+sw_rp1/3.93}                       ; 400 ohm, output match from feedback rather than from RL
+xrl VDD RFOUT sky130_fd_pr__res_generic_po w=12 l=45.54
++ r={2*rcp1/32+sw_rp1/11.93}                      ; 197 ohm puts RFOUT at 0.9 V with 4.5 mA
+xrf2 RFOUT F2 sky130_fd_pr__res_generic_po w=4 l=27
++ r={2*rcp1/10+sw_rp1/3.93}                       ; 372 ohm, output match from feedback rather than from RL
 xcs2 S2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF, shorts RS2 above 15 GHz for peaking
 
 * REFERENCE AND REPLICA
 xref VB2 VB2 sref VSS stage2_unit                     ; diode slice, the bias forces ID2/20 into it
 xrep TP REPG2 srep VSS stage2_unit                    ; 1:20 replica, drain on the test pad
-
-* WIRE LOADS
-* Estimates until the stage is drawn. The bottom plates of Cc sit on D1.
-cw_d1 D1 VSS 80f
-cw_g2 G2 VSS 15f
-cw_d2 RFOUT VSS 40f
-cw_s2 S2 VSS 20f
 
 .ends stage2

@@ -1,10 +1,10 @@
 import numpy as np
 
 # SMALL-SIGNAL VALUES AT TT (one slice times 20, from the operating point of the sparam bench)
-gm1, rs1, gds1 = 74.8e-3, 3.0, 2.1e-3
-gm2, rs2, gds2 = 62.7e-3, 10.0, 1.08e-3
-rd = rl = 150.0
-rf1, rf2, r0 = 175.0, 1100.0, 50.0
+gm1, rs1, gds1 = 85.4e-3, 1.0, 3.33e-3
+gm2, rs2, gds2 = 55.7e-3, 11.4, 1.58e-3
+rd, rl = 127.5, 197.0
+rf1, rf2, r0 = 160.0, 372.0, 50.0
 
 # Degeneration raises each output resistance by (1 + gm RS).
 g1 = gm1 / (1 + gm1 * rs1)

@@ -1,0 +1,392 @@
+namespace eval stage1 {
+
+# SIZES
+set fet_w 3.0                                   ;# per finger, 24 um over 8
+set fet_l 0.18
+set fet_nf 2                                    ;# fingers of one generated device, 1 or 2
+set fet_count [expr {8 / $fet_nf}]              ;# generated devices in a slice
+set res_w 12
+set res_l 1.65                                  ;# the generator's least length
+set rd_w 16
+set rd_l 38.83
+set rb_l 21
+set cin_side 28
+
+# HELPERS
+
+# Places a centred device a quarter turn round, with its centre at (x, y).
+proc place_turned {parent cell name x y} {
+    place $parent $cell $name $x $y 90
+    select cell $name
+    set scale [lindex [cif scale out] 0]
+    lassign [box values] x0 y0 x1 y1
+    set dx [expr {$x - ($x0 + $x1) / 2.0 * $scale}]
+    set dy [expr {$y - ($y0 + $y1) / 2.0 * $scale}]
+    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
+    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
+}
+
+# DEVICE CELLS
+clear stage1
+clear stage1_slice
+device stage1_slice_fet sky130_fd_pr__nfet_01v8 [list w $fet_w l $fet_l nf $fet_nf guard 0]
+device stage1_slice_res sky130_fd_pr__res_generic_po [list w $res_w l $res_l guard 0 res_to_endcont 0.5]
+device stage1_rb1 sky130_fd_pr__res_high_po_0p69 [list l $rb_l guard 0]
+device stage1_rd sky130_fd_pr__res_generic_po [list w $rd_w l $rd_l guard 0 res_to_endcont 0.5]
+device stage1_cin sky130_fd_pr__cap_mim_m3_1 [list w $cin_side l $cin_side]
+
+set rules $sky130::ruleset
+set cont [dict get $rules contact_size]
+lassign [lrange [cell_bbox stage1_slice_fet] 2 3] dev_hy dev_hx   ;# half sizes once turned
+lassign [lrange [cell_bbox stage1_slice_res] 2 3] ry rx
+set rbx [lindex [cell_bbox stage1_rb1] 3]       ;# half length once turned
+lassign [lrange [cell_bbox stage1_rd] 2 3] rdx rdy
+lassign [lrange [cell_bbox stage1_cin] 2 3] capx capy
+set end_out 0.05                                ;# m1 end strip of a generated resistor
+set end_in 0.61
+
+# SLICE TRANSISTOR
+# Generated devices, turned so that the fingers run across the slice, stack
+# up the slice, and every finger has a source strip of its own. At this
+# length the generator contacts the two fingers of a device at one end only,
+# alternately left and right, so a gate bar on each side takes the finger
+# ends. With fet_nf 1 every gate is contacted at both ends, which halves the
+# G1 network, but the slice then has eight drain strips instead of four and
+# C(D1, G1) rises by 7 fF.
+set hw [expr {$fet_w / 2}]
+set src_y [expr {$dev_hy - $cont / 2 - [dict get $rules diff_surround]}]    ;# source strips from a device centre
+set pc_x [expr {$dev_hx - $cont / 2 - [dict get $rules poly_surround]}]     ;# gate contacts from the slice centre
+set dev_pitch [expr {2 * $dev_hy + [dict get $rules diff_spacing]}]
+set fet_h [expr {$fet_count * $dev_pitch - [dict get $rules diff_spacing]}]
+set bar_x0 [expr {$pc_x - $cont / 2 - 0.03}]    ;# gate bars, flush with the generator's m1 pads
+set bar_x1 [expr {$bar_x0 + 0.4}]
+set via_w 0.15                                  ;# half height of a strip via
+set src_x0 [expr {-$hw + 0.03}]                 ;# one source column at the left, the strips' m1 carries the rest
+set src_x1 -0.45
+set drain_w 0.16                                ;# half width of the drain bar
+
+# SLICE
+# From the bottom: the source resistor, turned so that its end strips run up
+# the slice (source end left, VSS end right), a tap row, the lane where the
+# block's D1 strap crosses, the transistor and a second tap row. The sources
+# leave downwards on an m2 bar into a plate over the resistor, the drain on a
+# narrow m2 bar at the centre, and the gate bars upwards on m2.
+set res_space 0.5                               ;# poly spacing between neighbouring resistors
+set tap_w 0.6
+set tap_gap 0.4                                 ;# tap row to diffusion
+set res_tap_gap 0.6                             ;# poly resistor to tap
+set d1_h 1.2                                    ;# D1 strap, 7 mA at its RD end
+set d1_gap 0.3                                  ;# strap to tap row
+set fet_gap 1.3                                 ;# strap to the transistor, which keeps its fringe off the gate bars
+set hx [expr {max($rx + $res_space / 2, $bar_x1 + 0.07, $dev_hx + 0.105)}]   ;# half m1 and poly spacings past the gate bars
+set tb0 [expr {$ry + $res_tap_gap}]
+set tb1 [expr {$tb0 + $tap_w}]
+set d1_lo [expr {$tb1 + $d1_gap}]
+set d1_hi [expr {$d1_lo + $d1_h}]
+set fet_lo [expr {$d1_hi + $fet_gap}]
+set fet_hi [expr {$fet_lo + $fet_h}]
+set yf [expr {($fet_lo + $fet_hi) / 2}]
+set tt0 [expr {$fet_hi + $tap_gap}]
+set tt1 [expr {$tt0 + $tap_w}]
+set vss_x0 [expr {$rx - $end_in - 0.35}]        ;# VSS pad over the resistor's right end strip
+set strip_lo [expr {-$ry + $end_out}]
+set strip_hi [expr {$ry - $end_out}]
+
+place_turned stage1_slice stage1_slice_res res 0 0
+set strips {}
+for {set k 0} {$k < $fet_count} {incr k} {
+    set yc [expr {$fet_lo + $dev_hy + $k * $dev_pitch}]
+    place_turned stage1_slice stage1_slice_fet fet$k 0 $yc
+    for {set j 0} {$j <= $fet_nf} {incr j} {
+        set kind [expr {($j + $k * $fet_nf) % 2 ? "drain" : "source"}]
+        lappend strips [list $kind [expr {$yc + (2.0 * $j / $fet_nf - 1) * $src_y}]]
+    }
+}
+
+# strip vias
+# Single-finger devices alternate in direction, and each pair of facing drain
+# strips shares one via over the field between them.
+set m1_half [expr {$cont / 2 + 0.03}]           ;# the generator's m1 over a strip
+set drains {}
+set drain_vias {}
+foreach strip $strips {
+    lassign $strip kind y
+    if {$kind eq "drain"} {
+        lappend drains $y
+    } else {
+        rect m1 [expr {$src_x0 - 0.03}] [expr {$y - $via_w}] [expr {$src_x1 + 0.03}] [expr {$y + $via_w}]
+        contact via1 $src_x0 [expr {$y - $via_w}] $src_x1 [expr {$y + $via_w}]
+        set src_top [expr {$y + $via_w}]
+    }
+}
+for {set i 0} {$i < [llength $drains]} {incr i} {
+    set y0 [lindex $drains $i]
+    set y1 $y0
+    if {$i + 1 < [llength $drains] && [lindex $drains $i+1] - $y0 < 2 * $dev_hy} {
+        set y1 [lindex $drains [incr i]]
+    }
+    set y [expr {($y0 + $y1) / 2}]
+    lappend drain_vias $y
+    rect m1 [expr {-$via_w - 0.03}] [expr {min($y0 - $m1_half, $y - $via_w)}] [expr {$via_w + 0.03}] [expr {max($y1 + $m1_half, $y + $via_w)}]
+    contact via1 -$via_w [expr {$y - $via_w}] $via_w [expr {$y + $via_w}]
+    set drain_top [expr {$y + $via_w}]
+}
+set src_bottom [expr {[lindex $strips 0 1] + $via_w}]
+
+# gate bars
+# The m2 starts at the top device. Run down over the transistor it faced the
+# drains, saving 0.1 ohm of the G1 network but adding 1.6 fF of C(D1, G1).
+set gate_via_lo [expr {$fet_hi - 0.5}]
+foreach side {-1 1} {
+    lassign [lsort -real [list [expr {$side * $bar_x0}] [expr {$side * $bar_x1}]]] xa xb
+    rect m1 $xa $fet_lo $xb $fet_hi
+    contact via1 $xa $gate_via_lo $xb [expr {$fet_hi - 0.1}]
+    rect m2 $xa $gate_via_lo $xb $tt1
+}
+rect m2 -$drain_w [expr {$d1_lo + 0.1}] $drain_w $drain_top
+
+# source bar, paralleled on m1 below the transistor, and its plate over the resistor
+rect m2 $src_x0 $strip_lo $src_x1 $src_top
+rect m1 $src_x0 $strip_hi $src_x1 $src_bottom
+contact via1 $src_x0 [expr {$tb1 + 0.2}] $src_x1 [expr {$fet_lo - 0.2}]
+rect m2 [expr {-$rx + $end_out}] $strip_lo [expr {$vss_x0 - 0.3}] [expr {$d1_lo - 0.05}]
+contact via1 [expr {-$rx + $end_out}] $strip_lo [expr {-$rx + $end_in}] $strip_hi
+
+# VSS pad
+contact via1 [expr {$rx - $end_in}] $strip_lo [expr {$rx - $end_out}] $strip_hi
+rect m2 $vss_x0 $strip_lo [expr {$rx - $end_out}] $tb1
+
+# TAP ROWS
+# Neighbouring slices abut into two continuous rows. The bottom row is tied in
+# every slice to the VSS pad below, the top row in the dummies.
+foreach layer {psd li} {
+    rect $layer -$hx $tb0 $hx $tb1
+    rect $layer -$hx $tt0 $hx $tt1
+}
+contact psc [expr {-$hx + 0.2}] [expr {$tb0 + 0.15}] [expr {$hx - 0.2}] [expr {$tb1 - 0.15}]
+contact psc [expr {-$hx + 0.2}] [expr {$tt0 + 0.15}] [expr {$hx - 0.2}] [expr {$tt1 - 0.15}]
+rect m1 [expr {$vss_x0 - 0.1}] [expr {$tb0 + 0.04}] [expr {$rx - $end_out}] [expr {$tb1 - 0.04}]
+contact mcon $vss_x0 [expr {$tb0 + 0.1}] [expr {$rx - $end_out - 0.1}] [expr {$tb1 - 0.1}]
+contact via1 $vss_x0 [expr {$tb0 + 0.1}] [expr {$rx - $end_out}] [expr {$tb1 - 0.1}]
+save stage1_slice
+
+lassign [cell_bbox stage1_slice] sx0 sy0 sx1 sy1
+set pitch [expr {$sx1 - $sx0}]
+
+# BLOCK FLOORPLAN
+# From the bottom: VSS strap, slice row with the D1 strap crossing it, the G1
+# band on the slices' gate bars, the three lanes that bring the reference and
+# replica to the left edge, the Cin row and the VDD strap. RD stands right of
+# the Cin row, and the slice row ends just left of RD.
+set strap_h 5.0
+set strap_mid [expr {$strap_h / 2}]             ;# via2 on the block side of a strap, via3 on the edge side
+set strap_gap 0.5
+set edge 0.3                                    ;# keeps implants inside the boundary
+set n_side 10
+set roles [concat dummy [lrepeat $n_side main] ref rep [lrepeat $n_side main] dummy]
+set n_slot [llength $roles]
+set ref_slot [lsearch $roles ref]
+set rep_slot [lsearch $roles rep]
+set cap_gap 1.0
+set mim_space 1.4                               ;# MIM bottom plate to other m3
+set cin_x0 $edge
+set unit_w [expr {2 * $capx + $cap_gap}]
+set cin_x1 [expr {$cin_x0 + 4 * $unit_w - $cap_gap}]
+set rd_gap 1.0                                  ;# RD poly to the Cin plates and to the last slice
+set rd_x0 [expr {$cin_x1 + $rd_gap}]
+set rd_x1 [expr {$rd_x0 + 2 * $rdx}]
+set width [expr {$rd_x1 + $edge}]
+set row_x0 [expr {$rd_x0 - $rd_gap - $n_slot * $pitch}]
+set y_res [expr {$strap_h + $strap_gap - $sy0}]
+set d1_y0 [expr {$y_res + $d1_lo}]
+set d1_y1 [expr {$y_res + $d1_hi}]
+set band_lo [expr {$y_res + $tt1}]
+set band_h 2.5
+set band_hi [expr {$band_lo + $band_h}]
+set lane_gap 0.6
+set lane_pitch 2.4                              ;# 2 um ports stacked at the left edge
+set lane_w 1.2
+foreach {net i} {REPG1 0 TP 1} {
+    set lane($net) [expr {$band_hi + $lane_gap + ($i + 0.5) * $lane_pitch}]
+}
+set vb1_w 4.0                                   ;# m3 and m4 lane for the 362 uA of the reference
+set vb1_lo [expr {$lane(TP) + 1.0 + 0.45}]      ;# 0.4 from the TP port, the lane being wider than 3 um
+set vb1_hi [expr {$vb1_lo + $vb1_w}]
+set riser_w [expr {$hx - 0.4}]                  ;# half width of the reference riser, 0.3 clear of the band's m3
+
+proc slot_x {i} {
+    variable row_x0
+    variable pitch
+    variable hx
+    return [expr {$row_x0 + $i * $pitch + $hx}]
+}
+
+# SLICE ROW
+for {set i 0} {$i < $n_slot} {incr i} {
+    place stage1 stage1_slice slice$i [slot_x $i] $y_res
+}
+
+for {set i 0} {$i < $n_slot} {incr i} {
+    set cx [slot_x $i]
+    set role [lindex $roles $i]
+
+    # VSS finger from the pad down to the strap
+    set vss_x1 [expr {$cx + $rx - $end_out}]
+    rect m2 [expr {$cx + $vss_x0}] [expr {$strap_mid + 0.2}] $vss_x1 [expr {$y_res - $ry + 0.2}]
+    rect m3 [expr {$cx + $vss_x0}] 0 $vss_x1 [expr {$y_res + $ry}]
+    contact via2 [expr {$cx + $vss_x0 + 0.1}] [expr {$strap_mid + 0.3}] [expr {$vss_x1 - 0.1}] [expr {$y_res + $ry - 0.1}]
+
+    set top [expr {$y_res + $drain_top}]
+    switch $role {
+        main {
+            contact via2 [expr {$cx - $drain_w}] [expr {$d1_y0 + 0.15}] [expr {$cx + $drain_w}] [expr {$d1_y1 - 0.15}]
+        }
+        ref {
+            # Diode: gate bars and drain join in the band gap, and a wide m3
+            # riser takes them up to VB1. The riser runs on down over the
+            # transistor to every drain via, so the bias current leaves the
+            # narrow drain bar at once.
+            rect m2 [expr {$cx - $drain_w}] $top [expr {$cx + $drain_w}] $band_hi
+            rect m2 [expr {$cx - $bar_x1}] $band_lo [expr {$cx + $bar_x1}] $band_hi
+            contact via2 [expr {$cx - $riser_w + 0.1}] [expr {$band_lo + 0.15}] [expr {$cx + $riser_w - 0.1}] [expr {$band_hi - 0.15}]
+            foreach y $drain_vias {
+                contact via2 [expr {$cx - $drain_w}] [expr {$y_res + $y - $drain_w}] [expr {$cx + $drain_w}] [expr {$y_res + $y + $drain_w}]
+            }
+            rect m3 [expr {$cx - $riser_w}] [expr {$y_res + [lindex $drain_vias 0] - 0.3}] [expr {$cx + $riser_w}] $vb1_hi
+        }
+        rep {
+            # gate bars straight up to REPG1, the drain to TP on an m3 riser
+            foreach side {-1 1} {
+                lassign [lsort -real [list [expr {$cx + $side * $bar_x0}] [expr {$cx + $side * $bar_x1}]]] xa xb
+                rect m2 $xa $band_lo $xb [expr {$lane(REPG1) + $lane_w / 2}]
+            }
+            set riser_lo [expr {$band_lo + 0.1}]
+            rect m2 [expr {$cx - $drain_w}] $top [expr {$cx + $drain_w}] [expr {$riser_lo + 0.8}]
+            contact via2 [expr {$cx - $drain_w}] $riser_lo [expr {$cx + $drain_w}] [expr {$riser_lo + 0.7}]
+            rect m3 [expr {$cx - $drain_w - 0.1}] [expr {$riser_lo - 0.1}] [expr {$cx + $drain_w + 0.1}] [expr {$lane(TP) + 0.55}]
+            contact via2 [expr {$cx - $drain_w}] [expr {$lane(TP) - 0.45}] [expr {$cx + $drain_w}] [expr {$lane(TP) + 0.45}]
+        }
+        dummy {
+            # every terminal on VSS
+            rect m2 [expr {$cx - $rx + $end_out}] [expr {$y_res + $strip_lo}] $vss_x1 [expr {$y_res + $tb1}]
+            rect m2 [expr {$cx - $drain_w}] [expr {$y_res + $tb1}] [expr {$cx + $drain_w}] $top
+            rect m2 [expr {$cx - $bar_x1}] [expr {$y_res + $tt0}] [expr {$cx + $bar_x1}] [expr {$y_res + $tt1}]
+            rect m1 [expr {$cx - 1.1}] [expr {$y_res + $tt0 + 0.04}] [expr {$cx + 1.1}] [expr {$y_res + $tt1 - 0.04}]
+            contact mcon [expr {$cx - 1.0}] [expr {$y_res + $tt0 + 0.1}] [expr {$cx + 1.0}] [expr {$y_res + $tt1 - 0.1}]
+            contact via1 [expr {$cx - 1.0}] [expr {$y_res + $tt0 + 0.1}] [expr {$cx + 1.0}] [expr {$y_res + $tt1 - 0.1}]
+        }
+    }
+}
+
+# D1 STRAP
+# Widened downwards from the last stage slice to RD, where all 7 mA flows and
+# m3 allows 6.8 mA/um at 90 C, to 0.5 um above the VSS fingers.
+rect m3 [expr {[slot_x 1] - $hx}] $d1_y0 $width $d1_y1
+rect m3 [slot_x [expr {$n_slot - 2}]] [expr {$y_res + $ry + 0.5}] $width $d1_y1
+
+# G1 BAND
+# m2 and m3 over each group of stage slices, joined by via arrays, and m4
+# over the whole row; the reference and replica pass under the m4.
+set group_lo [list 1 [expr {$rep_slot + 1}]]
+set group_hi [list [expr {$ref_slot - 1}] [expr {$n_slot - 2}]]
+foreach i0 $group_lo i1 $group_hi {
+    set x0 [expr {[slot_x $i0] - $bar_x1}]
+    set x1 [expr {[slot_x $i1] + $bar_x1}]
+    rect m2 $x0 $band_lo $x1 $band_hi
+    rect m3 $x0 $band_lo $x1 $band_hi
+    contact via2 [expr {$x0 + 0.1}] [expr {$band_lo + 0.1}] [expr {$x1 - 0.1}] [expr {$band_hi - 0.1}]
+    contact via3 [expr {$x0 + 0.1}] [expr {$band_lo + 0.1}] [expr {$x1 - 0.1}] [expr {$band_hi - 0.1}]
+}
+set band_x0 [expr {[slot_x 1] - $bar_x1}]
+set band_x1 [expr {[slot_x [expr {$n_slot - 2}]] + $bar_x1}]
+rect m4 $band_x0 $band_lo $band_x1 $band_hi
+
+# RD
+# The bottom contact sits just above the D1 strap, so its vias need no
+# more than a short m2 step.
+set rd_bar_lo [expr {$d1_y1 + 0.4}]
+set rd_bar_hi [expr {$rd_bar_lo + $end_in - $end_out}]
+set rd_y [expr {$rd_bar_lo + $rdy - $end_out}]
+place stage1 stage1_rd rd [expr {$rd_x0 + $rdx}] $rd_y
+contact via2 [expr {$rd_x0 + 0.2}] [expr {$d1_y0 + 0.1}] [expr {$rd_x1 - 0.2}] [expr {$d1_y1 - 0.1}]
+rect m2 [expr {$rd_x0 + 0.1}] [expr {$d1_y0 + 0.05}] [expr {$rd_x1 - 0.1}] $rd_bar_hi
+contact via1 [expr {$rd_x0 + 0.2}] $rd_bar_lo [expr {$rd_x1 - 0.2}] $rd_bar_hi
+set rd_top_lo [expr {$rd_y + $rdy - $end_in}]
+set rd_top_hi [expr {$rd_y + $rdy - $end_out}]
+contact via1 [expr {$rd_x0 + 0.2}] $rd_top_lo [expr {$rd_x1 - 0.2}] $rd_top_hi
+
+# CIN
+# Four units in a row on one m3 bottom plate. Each top plate drops to the G1
+# band on an m4 strap at its centre, across the lanes.
+set cin_lo [expr {$vb1_hi + $mim_space}]
+set cin_hi [expr {$cin_lo + 2 * $capy}]
+set strap_w 5.0
+set plate_x0 [expr {0.83 - $capx}]              ;# top plate m4 from the unit centre
+set plate_x1 [expr {$capx - 1.93}]              ;# 0.3 clear of the unit's RFIN strip at its right
+set straps {}
+for {set k 0} {$k < 4} {incr k} {
+    set x [expr {$cin_x0 + $k * $unit_w + $capx}]
+    place stage1 stage1_cin cin$k $x [expr {$cin_lo + $capy}]
+    set sx0 [expr {max($x + ($plate_x0 + $plate_x1 - $strap_w) / 2, $band_x0)}]
+    set sx1 [expr {min($sx0 + $strap_w, $x + $plate_x1, $band_x1)}]
+    lappend straps [list $sx0 $sx1]
+    rect m4 $sx0 $band_lo $sx1 [expr {$cin_lo + 1.0}]
+}
+rect m3 $cin_x0 $cin_lo $cin_x1 $cin_hi
+pin RFIN metal3 0 [expr {$cin_lo + $capy - 1.0}] 2.5 [expr {$cin_lo + $capy + 1.0}]
+
+# LANES
+# REPG1 and TP on m2. VB1 on m3 and m4 from the port to the reference riser,
+# on m3 alone where a Cin strap crosses. RB1 takes VB1 right of the replica,
+# where the lane carries none of the bias current.
+set rep_x [slot_x $rep_slot]
+set ref_x [slot_x $ref_slot]
+set lane_end(REPG1) [expr {$rep_x + $bar_x1}]
+set lane_end(TP) [expr {$rep_x + $drain_w + 0.05}]
+foreach net {REPG1 TP} {
+    set y $lane($net)
+    rect m2 0 [expr {$y - $lane_w / 2}] $lane_end($net) [expr {$y + $lane_w / 2}]
+    contact via2 0.3 [expr {$y - 0.45}] 2.2 [expr {$y + 0.45}]
+    pin $net metal3 0 [expr {$y - 1.0}] 2.5 [expr {$y + 1.0}]
+}
+set rb_x0 [expr {$rep_x + $hx + 0.5}]
+set rb_x1 [expr {$rb_x0 + 2 * $rbx}]
+set vb1_y [expr {($vb1_lo + $vb1_hi) / 2}]
+rect m3 0 $vb1_lo [expr {$ref_x + $riser_w}] $vb1_hi
+rect m3 $ref_x [expr {$vb1_y - 0.6}] [expr {$rb_x0 + 2.0}] [expr {$vb1_y + 0.6}]
+set x 0
+foreach strap [concat $straps {{1e9 1e9}}] {
+    lassign $strap sx0 sx1
+    set x1 [expr {min($sx0 - 0.5, $ref_x + $riser_w)}]
+    if {$x1 > $x + 1.0} {
+        rect m4 $x $vb1_lo $x1 $vb1_hi
+        contact via3 [expr {$x + 0.2}] [expr {$vb1_lo + 0.2}] [expr {$x1 - 0.2}] [expr {$vb1_hi - 0.2}]
+    }
+    set x [expr {$sx1 + 0.5}]
+}
+pin VB1 metal3 0 $vb1_lo 2.5 $vb1_hi
+
+# RB1
+place_turned stage1 stage1_rb1 rb1 [expr {$rb_x0 + $rbx}] $vb1_y
+contact via1 [expr {$rb_x0 + 0.1}] [expr {$vb1_y - 0.25}] [expr {$rb_x0 + 1.9}] [expr {$vb1_y + 0.25}]
+contact via2 [expr {$rb_x0 + 0.1}] [expr {$vb1_y - 0.25}] [expr {$rb_x0 + 1.9}] [expr {$vb1_y + 0.25}]
+set x [expr {$rb_x1 - 1.0}]
+rect m1 [expr {$x - 0.3}] [expr {$band_lo + 0.1}] [expr {$x + 0.3}] $vb1_y
+contact via1 [expr {$x - 0.3}] [expr {$band_lo + 0.2}] [expr {$x + 0.3}] [expr {$band_hi - 0.2}]
+
+# SUPPLY STRAPS
+set vdd_lo [expr {max($cin_hi + $mim_space, $rd_top_lo)}]
+set height [expr {$vdd_lo + $strap_h}]
+rect m2 [expr {$rd_x0 + 0.1}] $rd_top_lo [expr {$rd_x1 - 0.1}] [expr {$vdd_lo + $strap_mid - 0.3}]
+contact via2 [expr {$rd_x0 + 0.2}] [expr {max($rd_top_hi + 0.2, $vdd_lo + 0.3)}] [expr {$rd_x1 - 0.2}] [expr {$vdd_lo + $strap_mid - 0.4}]
+rect m3 0 0 $width $strap_h
+pin VSS metal4 0 0 $width $strap_h
+contact via3 0.2 0.3 [expr {$width - 0.2}] [expr {$strap_mid - 0.2}]
+rect m3 0 $vdd_lo $width $height
+pin VDD metal4 0 $vdd_lo $width $height
+contact via3 0.2 [expr {$vdd_lo + $strap_mid + 0.2}] [expr {$width - 0.2}] [expr {$height - 0.3}]
+set y [expr {($d1_y0 + $d1_y1) / 2}]
+pin D1 metal3 [expr {$width - 2.0}] [expr {$y - 1.0}] $width [expr {$y + 1.0}]
+
+save stage1
+}
