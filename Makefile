@@ -49,7 +49,8 @@ test: pytest signoff
 
 # CROSSINGS OF THE RANGES, OUTSIDE CI
 # One corner after another, since runs of one bench share a folder. signoff sim
-# exits 0 when a figure is not measured, so the logs are searched for that.
+# exits 0 when a figure is not measured, so the logs are searched for that. A
+# missed row exits 1 and is printed with the others.
 CROSSINGS := ss_cold_hv ff_hot_lv ss_hot_res_low ff_cold_res_high
 CROSSING_BENCHES := sparam noise compression testmode power func stability startup
 
@@ -57,8 +58,8 @@ crossings: setup layout
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	    for corner in $(CROSSINGS); do \
-	        signoff sim sweeps/crossings.toml $$bench --corner $$corner \
-	            || echo "crossing run failed: $$bench at $$corner"; \
+	        signoff sim sweeps/crossings.toml $$bench --corner $$corner; \
+	        [ $$? -le 1 ] || echo "crossing run failed: $$bench at $$corner"; \
 	    done > build/crossings/$$bench.log 2>&1 & \
 	done; wait
 	grep -h '^row' build/crossings/*.log | grep -v power_tt
@@ -66,9 +67,7 @@ crossings: setup layout
 
 # SCHEMATIC COLUMN, OUTSIDE CI
 # Every bench at the locked corners on the schematic netlists, so that the
-# cost of the layout can be read beside the extracted rows of signoff run. A
-# missed row exits 1 and is printed with the others, a run that failed exits
-# higher.
+# cost of the layout can be read beside the extracted rows of signoff run.
 LOCKED_CORNERS := tt ss_cold ss_hot ff_cold
 
 schematic: setup

@@ -15,10 +15,14 @@ cpad_out RFOUT 0 100f
 * STEPPED 1 GHZ SOURCE
 * Open-circuit amplitudes for -36 -30 -26 -22 -18 -14 -10 -6 dBm available.
 * Each level changes at a zero crossing of the carrier, with a 0.1 ns ramp.
-venv env 0 pwl(0 0.010024 20n 0.010024 20.1n 0.02 40n 0.02 40.1n 0.031698
-+ 60n 0.031698 60.1n 0.050238 80n 0.050238 80.1n 0.079621 100n 0.079621
-+ 100.1n 0.126191 120n 0.126191 120.1n 0.2 140n 0.2 140.1n 0.316979 160n 0.316979)
-bsource src 0 v = v(env) * sin(6.283185307179586e9 * time)
+* The envelope is a pwl() of the B source, which sets no breakpoints. A pwl
+* voltage source did, and on the extracted core the run stopped at one of them
+* with "timestep too small" at some corners.
+bsource src 0 v = sin(6.283185307179586e9 * time) * pwl(time,
++ 0, 0.010024, 20n, 0.010024, 20.1n, 0.02, 40n, 0.02,
++ 40.1n, 0.031698, 60n, 0.031698, 60.1n, 0.050238, 80n, 0.050238,
++ 80.1n, 0.079621, 100n, 0.079621, 100.1n, 0.126191, 120n, 0.126191,
++ 120.1n, 0.2, 140n, 0.2, 140.1n, 0.316979, 160n, 0.316979)
 rsource src P1 50
 cblock_in P1 RFIN 100p
 cblock_out RFOUT load 100p

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through two reviews before design work. Each took only the requirements and the plan, and worked concrete cases through the plan without a simulator. The table keeps each failing case, its severity, the fix and the run or test that now covers it. Rows 1 to 9 are from the first review, rows 10 to 12 from the second. Figures named in the last column are printed by ``signoff run signoff/neeband.toml``.
+The plan went through two reviews before design work. Each took only the requirements and the plan, and worked concrete cases through the plan without a simulator. The first cut was then reviewed by reading its cells, benches and run folders, with a few single-corner runs on copies of the cells. The table keeps each failing case, its severity, the fix and the run or test that now covers it. Rows 1 to 9 are from the first review, rows 10 to 12 from the second and rows 13 to 18 from the review of the first cut. Figures named in the last column are printed by ``signoff run signoff/neeband.toml`` and ``signoff run signoff/core.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -57,5 +57,29 @@ The plan went through two reviews before design work. Each took only the require
      - stability bench (pm_rf2_deg, peak_rf2_db)
    * - Blocks drawn and extracted one by one leave the wires between them (D1, S2, RFIN, VSS) out of every row.
      - blocks the extracted rows
-     - Not built yet: the core is to be drawn as one cell with DRC, LVS and extracted wiring including resistance.
-     - pending (layout-core)
+     - stage1, stage2 and fbnet are drawn and joined as one cell, core, extracted with wire resistance (``layout/core.tcl``).
+     - DRC and LVS of core in signoff/core.toml; every row of signoff/neeband.toml runs on the extracted core
+   * - res_generic_po has no end resistance in the kit's model. With the kit's contact resistance per end added, ss_hot gave S11 -7.66 dB and S22 -7.38 dB.
+     - blocks s11_max, s22_max
+     - Every res_generic_po carries its contacts and 0.5 um of end poly in the kit's r parameter, and the circuit was re-centred with them in. Drawn resistors put their contacts 0.5 um from the body, and the extraction carries their resistance.
+     - sparam and noise rows at ss_hot; rf1_input_end_ohm of ``make wiring`` against the estimate
+   * - 100 fF more on D1 and RFOUT and 50 fF more on RFIN and S2 gave BW 1.53 GHz and S22 -7.91 dB at ss_hot, so the schematic had no room for its layout.
+     - blocks s22_max once drawn
+     - RF2 (400 ohm on the schematic, 372 ohm once drawn) sets the output match, which gave 0.6 GHz of bandwidth to spare on the schematic; the drawn D1 and RFOUT were cut down in two drawing rounds.
+     - bw_3db and s22_max on the extracted core at every corner
+   * - S22 was worst at 50 MHz at ss_hot, with a low-frequency output resistance near 110 ohm set mostly by RL.
+     - blocks s22_max with any erosion
+     - The output match comes from the RF2 loop, with RF2 at 372 ohm and RL at 197 ohm.
+     - s22_max at ss_hot, and s22_mismatch over 30 seeds at tt and ss_hot
+   * - Cin and Cc were single 63 um MIM plates and RB1, RB2 and the bias resistor 1 um wide res_high_po, sizes that the kit's generators do not draw.
+     - blocks a clean core
+     - Cin and Cc are four 28 um MIM units each, and every res_high_po is at a drawn width (0.69 and 1.41 um).
+     - DRC and LVS of core
+   * - 1.5/0.25 um beta-multiplier units spread the stage currents by 6 to 8% (one sigma), and some typical samples drew over 24 mW.
+     - degrades power, NF and match over mismatch
+     - Core units of 8/1.33 um and a mirror of 16/2 um units.
+     - power_mismatch, nf_mismatch and s22_mismatch over 30 seeds at tt and ss_hot
+   * - The stage 1 replica error at ff_cold was mostly drain offset (D1 at 1.12 V against the pad's 0.9 V), with 16.6% at ff, 1.98 V, -40 C and high resistors.
+     - blocks test_stage1 at a crossing
+     - The stage current spread was cut (row 17), the VB1 lane's drop removed, the stage 1 slice length chosen against NF with the replica error in view, and D1 centred at 0.87 V at tt (RD 127.5 ohm) so that the drain offset splits between ss_hot and ff_cold.
+     - test_stage1 over 30 seeds at every corner; ``make crossings``

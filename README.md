@@ -24,17 +24,18 @@ The amplifier is a pair of common-source stages with dual-loop resistive feedbac
  replicas: one stage slice each, drains wired to TP
 ```
 
-Each leaf block is one SPICE subcircuit in `cells/`. `top/neeband.spice` only wires them.
+Each leaf block is one SPICE subcircuit in `cells/`. stage1, stage2 and fbnet are drawn in Magic from the kit's device generators and joined into one cell, `core` (`cells/core.spice`, `layout/core.tcl`). `top/neeband.spice` only wires core, bias and testmux.
 
 | block | contents | ports |
 |---|---|---|
-| stage1 | Cin, RB1, M1 as 20 slices (nfet_01v8 24/0.2 um with a 60 ohm source resistor each), RD, reference and replica slices | RFIN D1 VB1 REPG1 TP VDD VSS |
-| stage2 | Cc, RB2, M2 as 20 slices (nfet_01v8 20/0.25 um, 200 ohm each to VSS from S2), CS2, RL, RF2, reference and replica slices | D1 F2 RFOUT S2 VB2 REPG2 TP VDD VSS |
+| stage1 | Cin (four 28 um MIM units), RB1, M1 as 20 slices (nfet_01v8 24/0.18 um with a 20 ohm source resistor each), RD, reference and replica slices | RFIN D1 VB1 REPG1 TP VDD VSS |
+| stage2 | Cc (four 28 um MIM units), RB2, M2 as 20 slices (nfet_01v8 20/0.2 um, 228 ohm each to VSS from S2), CS2, RL, RF2, reference and replica slices | D1 F2 RFOUT S2 VB2 REPG2 TP VDD VSS |
 | fbnet | RF1 parallel CF1 | S2 RFIN |
-| bias | beta multiplier (res_high_po), start-up, PMOS mirror with two 300 uA outputs | VB1 VB2 VDD VSS |
+| core | stage1, stage2 and fbnet, drawn | RFIN IN1 D1 CC F2 RFOUT VB1 VB2 REPG1 REPG2 TP VDD1 VDD2 VSS |
+| bias | beta multiplier (res_high_po), start-up, PMOS mirror with 375 uA and 225 uA outputs | VB1 VB2 VDD VSS |
 | testmux | pull-downs on TEST and TSEL, decode from sky130_fd_sc_hd cells, a transmission gate and a clamp for each replica gate | VB1 VB2 REPG1 REPG2 TEST TSEL VDD VSS |
 
-The F2 port of stage2 is the D1 end of RF2. The top level joins it to D1, and the stability bench uses it to open the RF2 loop between D1 and Cc.
+Three groups of core pins are drawn side by side and joined by the level above: RFIN with IN1 (the input of Cin), D1 with CC (the input of Cc) and F2 (the D1 end of RF2), and VDD1 (RD) with VDD2 (RL). The stability bench opens the global and RF2 loops at the first two, and the test-mode and power benches read each stage's drain current from ammeters in VDD1, VDD2 and the F2 link.
 
 ## Pins
 
@@ -49,52 +50,74 @@ The F2 port of stage2 is the D1 end of RF2. The top level joins it to D1, and th
 
 ## Results
 
-All figures below are from the schematic netlists (no block is drawn yet), taken from `signoff run signoff/neeband.toml` on the circuit of commit c23fceb (2026-12-22). The worst corner is the corner of the worst value, and test-mode figures are the worst of 30 mismatch samples at each corner.
+Every locked transistor row is met on the extracted core at the four locked corners. The extracted columns come from `make signoff` on commit 5ccdc9f (2026-12-23): the core extracted by Magic with wire resistance and capacitance, bias and testmux as schematics. The schematic columns come from `make schematic` on the same commit, which runs every bench at the same corners on the schematic netlists, so the cost of the layout can be read across. The worst corner is the corner of the worst extracted value, and test-mode figures are the worst of 30 mismatch samples at each corner.
 
-| row | limit | tt | worst | worst corner | status |
+| row | limit | tt, extracted | worst, extracted | worst corner | tt, schematic | worst, schematic | status |
+|---|---|---|---|---|---|---|---|
+| S21 at 500 MHz | at least 11 dB | 11.95 dB | 11.92 dB | ss_cold | 12.84 dB | 12.77 dB | met |
+| -3 dB bandwidth | at least 1.5 GHz | 2.14 GHz | 1.85 GHz | ss_hot | 3.00 GHz | 2.56 GHz | met |
+| largest S11, 50 MHz to 1.5 GHz | at most -8 dB | -9.67 dB | -8.32 dB | ss_hot | -11.31 dB | -9.73 dB | met |
+| largest S22, 50 MHz to 1.5 GHz | at most -8 dB | -10.86 dB | -8.65 dB | ss_hot | -12.06 dB | -9.37 dB | met |
+| smallest Rollett K, 1 MHz to 10 GHz | above 1 | 6.93 | 6.51 | ss_hot | 6.39 | 5.94 | met |
+| NF at 1 GHz | at most 5.5 dB | 4.69 dB | 5.44 dB | ss_hot | 4.13 dB | 4.83 dB | met |
+| input P1dB at 1 GHz | at least -22 dBm | -16.4 dBm | -19.3 dBm | ss_cold | -17.3 dBm | -20.4 dBm | met |
+| test mode, stage 1 replica error | at most 15% | 6.5% | 14.2% | ff_cold | 7.3% | 15.2% (ss_hot) | met |
+| test mode, stage 2 replica error | at most 15% | 4.6% | 10.3% | ff_cold | 4.8% | 8.9% | met |
+| power in normal mode | at most 24 mW at tt | 22.5 mW | | tt only | 22.6 mW | | met |
+| power-up from 0 V, gain of a 500 MHz tone | at least 11 dB | 11.88 dB | 11.85 dB | ss_cold | 12.78 dB | 12.71 dB | met |
+| phase margin, global and RF2 loops | at least 45 deg | 180 deg | 180 deg | all | 180 deg | 180 deg | met (loop gain peaks at -5.8 dB, ff_cold) |
+| bias after start-up over operating point | 0.95 to 1.05 | 1.000 | 1.000 | all | 1.000 | 1.000 | met |
+| start-up current left | at most 1% | 0.12% | 0.28% | ff_cold | 0.12% | 0.28% | met |
+| model S21 against transistors | at most 0.5 dB | | | | | | pending, the model is not built yet |
+| IIP3 of the model (stretch) | at least -10 dBm | | | | | | pending, the model is not built yet |
+| logic bench, reset test, flow slack and violations | | | | | | | pending, the RTL is not built yet |
+
+Our own rows, from the same runs:
+
+| row | limit | tt, extracted | worst, extracted | worst corner | status |
 |---|---|---|---|---|---|
-| S21 at 500 MHz | at least 11 dB | 16.0 dB | 15.6 dB | ss_hot | met, schematic |
-| -3 dB bandwidth | at least 1.5 GHz | 1.94 GHz | 1.63 GHz | ss_hot | met, schematic |
-| largest S11, 50 MHz to 1.5 GHz | at most -8 dB | -11.1 dB | -8.8 dB | ss_hot | met, schematic |
-| largest S22, 50 MHz to 1.5 GHz | at most -8 dB | -10.0 dB | -8.2 dB | ss_hot | met, schematic |
-| smallest Rollett K, 1 MHz to 10 GHz | above 1 | 7.7 | 7.3 | ss_hot | met, schematic |
-| NF at 1 GHz | at most 5.5 dB | 4.46 dB | 5.24 dB | ss_hot | met, schematic |
-| input P1dB at 1 GHz | at least -22 dBm | -16.7 dBm | -19.2 dBm | ss_cold | met, schematic |
-| test mode, stage 1 replica error | at most 15% | 5.1% | 13.5% | ff_cold | met, schematic |
-| test mode, stage 2 replica error | at most 15% | 3.7% | 6.9% | ss_hot | met, schematic |
-| power in normal mode | at most 24 mW at tt | 23.0 mW | | tt only | met, schematic |
-| power-up from 0 V, gain of a 500 MHz tone | at least 11 dB | 16.0 dB | 15.6 dB | ss_hot | met, schematic |
-| phase margin, global and RF2 loops | at least 45 deg | 180 deg | 180 deg | all | met, schematic (loop gain peaks at -5.6 dB, ff_cold) |
-| bias after start-up over operating point | 0.95 to 1.05 | 1.000 | 1.000 | all | met, schematic |
-| start-up current left | at most 1% | 0.05% | 0.17% | ff_cold | met, schematic |
-| model S21 against transistors | at most 0.5 dB | | | | pending, the model is not built yet |
-| IIP3 of the model (stretch) | at least -10 dBm | | | | pending, the model is not built yet |
-| logic bench, reset test, flow slack and violations | | | | | pending, the RTL is not built yet |
+| M1 VDS - VDSAT | at least 0.1 V | 0.74 V | 0.48 V | ss_hot | met |
+| M2 VDS - VDSAT | at least 0.1 V | 0.73 V | 0.45 V | ss_hot | met |
+| power over 30 mismatch samples | at most 24 mW | 23.5 mW | | tt (ss_hot 18.8 mW) | met |
+| NF over 30 mismatch samples | at most 5.5 dB | 4.75 dB | 5.51 dB | ss_hot | missed by 0.006 dB in 2 of 30 samples, listed in `signoff/pending` |
+| S22 over 30 mismatch samples | at most -8 dB | -10.71 dB | -8.53 dB | ss_hot | met |
 
-`doc/sparam_tt.png` shows the S-parameters and K at tt. It was made by `make sparam` on the circuit of commit c23fceb and is replaced by running that target again.
+On the schematic the stage 1 replica error reaches 15.2% at ss_hot, which the extracted core, the netlist that is signed off, meets with 13.6%. The operating point, noise contributors, test-mode spread and wire resistances are in `doc/design.md`, and each design failure with its cause and fix in `doc/failures.md`.
+
+`doc/sparam_tt.png` shows the S-parameters and K at tt on the extracted core. It was made by `make sparam` on commit 5ccdc9f and is replaced by running that target again. `doc/layout.png` shows the drawn core (`make layout-plot`).
 
 ![S-parameters at tt](doc/sparam_tt.png)
+
+![layout of the core](doc/layout.png)
 
 Runs at the crossings of the ranges outside the locked corners are in `doc/crossings.md`. The remaining open items are listed in `signoff/pending`, which CI prints after every run.
 
 ## Building and testing
 
-Everything is built and judged with `signoff`, the project's sign-off tool, which must be installed on the machine (`signoff help`). Only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means every failing item is on the pending list.
+Everything is judged with `signoff`, the project's sign-off tool, which must be installed on the machine (`signoff help`). It has two configurations: `signoff/core.toml` (kind analog: DRC, LVS and extraction of the drawn core, with one row on the core alone) and `signoff/neeband.toml` (kind models: every locked row, simulated on the extracted core with bias and testmux as schematics). Only the last line SIGNOFF PASS of a run is a sign-off. SIGNOFF OPEN means every failing item is on the pending list.
 
-On a fresh machine with the EDA image (ngspice 45, the sky130A kit in `$PDK_ROOT` and `signoff`), two commands do everything, each setting up its Python environment from `requirements.txt` first:
+On a fresh machine with the EDA image (ngspice 45, Magic, Netgen, KLayout, the sky130A kit in `$PDK_ROOT` and `signoff`), these commands do everything, each setting up its Python environment from `requirements.txt` first:
 
 ```
+make layout    # Magic draws the core into build/gds/core.gds
 make sparam    # S-parameter bench at tt, plot in build/sparam_tt.png
-make test      # pytest suite, then signoff run signoff/neeband.toml
+make test      # pytest suite, the layout, then signoff run on both configurations
+make wiring    # extracts the core and prints its gate-network, return and feed resistances
+make schematic # every bench at the locked corners on the schematic netlists, outside CI
+make crossings # every bench at the crossings of the ranges, outside CI
+make layout-plot # doc/layout.png from the GDS
 ```
 
-`.ci/run` installs what it needs, runs `make test` and prints `signoff/pending`. While designing, `signoff sim signoff/neeband.toml BENCH --corner CORNER` runs one bench at one corner.
+`make crossings` and `make schematic` fail when a run crashes or a figure is not measured, and print missed rows with the others.
+
+`.ci/run` installs what it needs, runs `make test` and prints `signoff/pending`. While designing, `signoff sim signoff/neeband.toml BENCH --corner CORNER` runs one bench at one corner, and `--schematic` runs it on the schematics.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| cells/ | one SPICE subcircuit for each leaf block |
+| cells/ | one SPICE subcircuit for each leaf block, and the drawn core |
+| layout/ | Magic Tcl scripts that draw stage1, stage2 and fbnet and join them into the core, and the layout plot |
 | top/ | the top-level netlist |
 | benches/ | ngspice decks, one for each bench |
 | analysis/ | measurement scripts run after the benches (numpy, scikit-rf) |

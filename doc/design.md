@@ -2,75 +2,106 @@
 
 ## Operating point
 
-Both stages run 6 mA from the bias, 20 slices at 300 uA each. Each stage has one more slice, diode-connected, into which the bias forces 300 uA (VB1, VB2), and one replica slice whose drain is the test pad TP. VB1 and VB2 reach the gates through 10 kohm res_high_po resistors that carry no DC current, so each stage runs at 20 times its reference.
+Stage 1 runs 7.5 mA and stage 2 4.5 mA from the bias, in 20 slices each (375 and 225 uA a slice). Each stage has one more slice, diode-connected, into which the bias forces the slice current (VB1, VB2), and one replica slice whose drain is the test pad TP. VB1 and VB2 reach the gates through 11 kohm res_high_po resistors that carry no DC current, so each stage runs at 20 times its reference.
 
-- RD = RL = 150 ohm, so that D1 and RFOUT sit at 0.9 V at typical. RF2 then carries almost no DC current, because both its ends sit at the same level.
-- RFIN has no DC path but RF1, so it sits at the level of S2 (60 mV at tt).
-- The bias is a beta multiplier whose NMOS devices run at the current density and length of the stage slices, so the slices' gm tracks 1/R of its res_high_po resistor. The bias current rises by about 11% from 27 C to 85 C and falls by 17% at -40 C, and gm1 of a reference slice moves by about 4.5% either way (the fixed-current case moves by 16%).
+- RD is 127.5 ohm, which puts D1 at 0.87 V at tt rather than at the pad's 0.9 V. The drain offset of the stage 1 replica then splits between ss_hot, where D1 falls to 0.63 V, and ff_cold, where it rises to 1.06 V (see Test mode).
+- RL is 197 ohm, which puts RFOUT near 0.9 V at tt. RF2 carries almost no DC current, because its ends sit within 30 mV of each other.
+- RFIN has no DC path but RF1, so it sits at the level of S2 (54 mV at tt).
+- The bias is a beta multiplier (25 uA at tt) whose NMOS devices run at the current density and length of the stage slices, so the slices' gm tracks 1/R of its res_high_po resistor. Its core devices are 8/1.33 um, large enough that mismatch spreads the stage currents by about 2% (one sigma). A PMOS mirror of 16/2 um units gives 30 units (375 uA) to the stage 1 reference and 18 units (225 uA) to stage 2.
 
-The operating point over corners is printed by the power bench (`op_*` figures). From the run named in the README, on the schematic netlists:
+The operating point over the corners is printed by the power bench (`op_*` figures). Extracted rows are from `make signoff` on commit 5ccdc9f (the core extracted with wire resistance and capacitance, bias and testmux as schematics). Schematic rows are from `make schematic` on the same commit.
 
-| corner | ID1 (mA) | ID2 (mA) | D1 (V) | RFOUT (V) | VB1 (V) | VB2 (V) | M1 VDS - VDSAT (V) | M2 VDS - VDSAT (V) | power (mW) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 6.13 | 6.01 | 0.883 | 0.897 | 0.828 | 0.915 | 0.75 | 0.69 | 23.0 |
-| ss_cold | 4.23 | 4.22 | 0.928 | 0.928 | 0.850 | 0.909 | 0.83 | 0.78 | 14.5 |
-| ss_hot | 5.36 | 5.49 | 0.638 | 0.619 | 0.825 | 0.920 | 0.48 | 0.38 | 18.6 |
-| ff_cold | 7.01 | 6.53 | 1.12 | 1.17 | 0.841 | 0.914 | 1.02 | 1.00 | 28.2 |
+| corner | netlist | ID1 (mA) | ID2 (mA) | D1 (V) | RFOUT (V) | VB1 (V) | VB2 (V) | S2 (mV) | M1 VDS - VDSAT (V) | M2 VDS - VDSAT (V) | power (mW) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | extracted | 7.35 | 4.49 | 0.867 | 0.894 | 0.834 | 0.866 | 54 | 0.74 | 0.73 | 22.5 |
+| tt | schematic | 7.46 | 4.44 | 0.866 | 0.905 | 0.828 | 0.860 | 51 | 0.74 | 0.75 | 22.6 |
+| ss_cold | extracted | 5.13 | 3.12 | 0.916 | 0.937 | 0.862 | 0.886 | 40 | 0.81 | 0.81 | 14.1 |
+| ss_cold | schematic | 5.17 | 3.08 | 0.904 | 0.934 | 0.856 | 0.879 | 40 | 0.81 | 0.81 | 14.1 |
+| ss_hot | extracted | 6.45 | 4.06 | 0.632 | 0.644 | 0.832 | 0.871 | 58 | 0.48 | 0.45 | 18.0 |
+| ss_hot | schematic | 6.47 | 4.01 | 0.612 | 0.634 | 0.825 | 0.865 | 58 | 0.46 | 0.45 | 18.0 |
+| ff_cold | extracted | 8.79 | 4.97 | 1.057 | 1.121 | 0.823 | 0.871 | 52 | 0.96 | 0.99 | 28.6 |
+| ff_cold | schematic | 9.23 | 4.96 | 1.069 | 1.151 | 0.816 | 0.865 | 43 | 0.98 | 1.03 | 29.4 |
+
+Over 30 mismatch samples at tt the extracted circuit draws 23.5 mW at most (power_mismatch). The specification sets power at tt only, and ff_cold runs 28.6 mW at 1.98 V.
 
 ## Sizing from the feedback equations
 
-The reference thesis gives closed forms for this pair (Chapter 4.1, equations 4.1.1 to 4.1.4): A_V = -RD/RSS1, Rin = RF1 / (1 + RD/RSS1) and Rout = (RF1 + RD) / (1 + RD/RSS2). They assume gm1 RS1 and gm2 RS2 much larger than 1. Here gm1 RS1 is 0.22 and gm2 RS2 is 0.63, because the source resistors are kept small for noise, and the closed forms give Rin of 3 ohm against 71 ohm simulated. The thesis reports the same gap for its own design (Section 4.1.1).
+The reference thesis gives closed forms for this pair (Chapter 4.1, equations 4.1.1 to 4.1.4): A_V = -RD/RSS1, Rin = RF1 / (1 + RD/RSS1) and Rout = (RF1 + RD) / (1 + RD/RSS2). They assume gm1 RS1 and gm2 RS2 much larger than 1. Here gm1 RS1 is 0.09 and gm2 RS2 is 0.63, because the source resistors are kept small for noise, so the closed forms do not hold. The thesis reports the same gap for its own design (Section 4.1.1).
 
-We therefore size from the low-frequency nodal equations of the four nodes RFIN, D1, S2 and RFOUT, with each stage's transconductance degenerated to G = gm / (1 + gm RS) and its output resistance raised by (1 + gm RS). `doc/handcalc.py` solves them. With the slice values at tt (gm1 = 74.8 mS, gm2 = 62.7 mS over 20 slices, RS1 = 3 ohm, RS2 = 10 ohm, RF1 = 175 ohm, RF2 = 1.1 kohm):
-
-| quantity | nodal equations | sparam bench at 200 MHz, tt, schematic (run named in the README) |
-|---|---|---|
-| G1 | 61.1 mS | |
-| Zin | 56 ohm | 71 - j4 ohm |
-| Zout | 94 ohm | 95 - j5 ohm |
-| S21 | 18.5 dB | 16.3 dB |
+We therefore size from the low-frequency nodal equations of the four nodes RFIN, D1, S2 and RFOUT, with each stage's transconductance degenerated to G = gm / (1 + gm RS) and its output resistance raised by (1 + gm RS). `doc/handcalc.py` solves them with the slice values at tt (gm1 = 85.4 mS and gm2 = 55.7 mS over 20 slices, RS1 = 1.0 ohm, RS2 = 11.4 ohm, RD = 127.5 ohm, RL = 197 ohm, RF1 = 160 ohm, RF2 = 372 ohm): Zin = 59 ohm, Zout = 78 ohm and S21 = 15.3 dB. The schematic gives S21 12.8 dB at tt and the extracted core 11.95 dB. The equations leave out the diffusion contacts of each slice (the kit's 182 ohm a cut, 4 ohm in series with each slice's source resistor), the gate and drain capacitances at 500 MHz, and, for the extracted core, the wiring.
 
 The equations show the roles used while sizing:
 - RF1 sets Zin. The global loop, through M2 and RS2, divides it by about 1 + G1 (RD || RF2) gm2 RS2 / (1 + gm2 RS2).
-- Zout is set by RL in parallel with what RF2 and the global loop present, and it is the weakest match (S22 is the row with least margin). Lowering RL at the same drain voltage would need more ID2, which the 24 mW budget does not allow at 6 mA per stage.
-- S21 is set by G1, the D1 load and the current gain of stage 2 into RL || 50 ohm. It has about 4.5 dB of margin at every corner, which was spent on noise and match.
+- RF2 sets Zout, with RL in parallel. Holding the output match with feedback rather than with RL lets stage 2 run 4.5 mA and gives the current to stage 1.
+- S21 is set by G1, the D1 load and the current gain of stage 2 into RL || 50 ohm. The spare gain was spent on the match, on bandwidth and on the 0.6 dB of noise that the layout costs.
+
+Every res_generic_po in the schematic carries its end resistance in the kit's r parameter: rcp1 over the contacts of each end and 0.5 um of end poly. The drawn resistors put their contacts 0.5 um from the body, and the extraction carries the same resistance. `make wiring` gives 10.5 ohm for the RFIN end of RF1, against 10.0 ohm from the estimate at tt.
 
 ## Noise
 
-The noise bench prints the largest contributors to the output noise at 1 GHz (source and load noiseless, the source noise added at 290 K). From the run named in the README, on the schematic netlists:
+The noise bench prints the largest contributors to the output noise at 1 GHz (source and load noiseless, the source noise added at 290 K). The table gives each group's share of the amplifier's own output noise. The extracted columns are from `make signoff` on commit 5ccdc9f, grouped by device size from the extracted netlist, and the schematic columns from `signoff sim signoff/neeband.toml noise --corner tt --schematic --samples 0` (and `--corner ss_hot`) on the same commit.
 
-| contributor | tt | ss_hot |
-|---|---|---|
-| M1 slices | 61% | 64% |
-| RF1 | 13% | 10% |
-| RS1 slices | 9% | 10% |
-| M2 slices | 5% | 6% |
-| RD | 4% | 4% |
-| RS2 slices | 4% | 4% |
-| NF | 4.46 dB | 5.24 dB |
+| contributor | tt, schematic | tt, extracted | ss_hot, schematic | ss_hot, extracted |
+|---|---|---|---|---|
+| M1 slices | 58% | 49% | 63% | 54% |
+| wire resistance | | 19% | | 16% |
+| RF1 | 15% | 10% | 11% | 8% |
+| M2 slices | 7% | 8% | 7% | 9% |
+| RS2 units | 7% | 5% | 6% | 5% |
+| RF2 | 4% | 3% | 4% | 3% |
+| RS1 units | 4% | 1% | 4% | 1% |
+| RD | 4% | 3% | 4% | 3% |
+| RL | 1% | 1% | 1% | 1% |
+| NF | 4.13 dB | 4.69 dB | 4.83 dB | 5.44 dB |
 
-M1 dominates, so stage 1 takes half of the current and its slices are 24 um wide. NF rises from 4.46 dB at tt to 5.24 dB at ss_hot, where the devices are at 358 K and the source is still referred to 290 K.
+M1 dominates, so stage 1 takes most of the current, its slices are 24 um wide and as short (0.18 um) as the replica error allows. On the extracted core the wire resistances add 16 to 19% of the noise. The largest groups at ss_hot are the stage 1 gate network (6.3%), the VSS strap and slice returns (3.4%) and S2 (1.3%). The extracted RS1 share is small because most of each slice's source resistance is in its contacts, which the extraction lists as wires. NF rises from tt to ss_hot, where the devices are at 358 K and the source is still referred to 290 K.
+
+Over 30 mismatch samples at ss_hot the extracted NF spreads from 5.39 to 5.51 dB, and two samples exceed 5.5 dB by up to 0.006 dB (nf_mismatch, listed in `signoff/pending`).
 
 ## Bandwidth
 
-D1 is the dominant node: RD in parallel with what RF2 presents, loaded by M2 (0.54 pF over 20 slices), the Miller capacitance of M2 and the bottom plate of Cc. The bandwidth is 1.94 GHz at tt and 1.63 GHz at ss_hot. CF1 (10 fF) adds a small feedback zero, and CS2 (1 pF) shorts RS2 above about 15 GHz.
+D1 is the dominant node: RD in parallel with what RF2 presents, loaded by M2 (20 slices of 20/0.2 um), the Miller capacitance of M2, the bottom plates of Cc and the drawn D1 wiring. The bandwidth is 3.0 GHz at tt on the schematic and 2.14 GHz on the extracted core, and 2.56 and 1.85 GHz at ss_hot. CF1 (10 fF) adds a small feedback zero, and CS2 (1 pF) shorts RS2 above about 15 GHz.
 
 ## Test mode
 
-In test mode the tester forces TP at 0.9 V, TEST is high and TSEL picks the replica. The mux switches only the replica gates, between VBk and VSS, so no test current crosses a switch. The replica sits at 0.9 V while its stage's drain sits between 0.64 V (ss_hot) and 1.17 V (ff_cold), so the replica error is the drain sensitivity of a slice times that offset, plus mismatch. The slice length trades this sensitivity against noise.
+In test mode the tester forces TP at 0.9 V, TEST is high and TSEL picks the replica. The mux switches only the replica gates, between VBk and VSS, so no test current crosses a switch. The replica sits at 0.9 V while its stage's drain sits between 0.63 V (ss_hot) and 1.06 V (ff_cold), so the replica error is the drain sensitivity of a slice times that offset, plus mismatch. The slice length trades this sensitivity against noise, and D1 is centred at 0.87 V at tt so that the error is split between the two corners.
 
-| stage 1 slice length | worst replica error, 30 seeds | NF at ss_hot |
-|---|---|---|
-| 0.18 um | 17.5% (ff_cold) | 5.09 dB |
-| 0.20 um | 13.5% (ff_cold) | 5.24 dB |
-| 0.25 um | 8.2% (ff_cold) | 5.61 dB |
+Stage 1 replica error over 30 samples on the extracted core, from `make signoff` on commit 5ccdc9f (signed error, 20 times the replica current less the stage current, over the stage current):
 
-Stage 2 slices are 0.25 um long, where NF gives no pressure, and their worst error is 6.9%.
+| corner | D1 (V) | mean | standard deviation | largest magnitude |
+|---|---|---|---|---|
+| tt | 0.870 | +1.6% | 2.4% | 6.5% |
+| ss_cold | 0.918 | -0.7% | 3.0% | 6.5% |
+| ss_hot | 0.635 | +8.7% | 2.4% | 13.6% |
+| ff_cold | 1.059 | -8.9% | 2.7% | 14.2% |
 
-The pass pfet of each transmission gate has its n-well tied to its own VBk rather than to VDD. With the well on VDD, at ss, 1.62 V and -40 C both halves of the gate sat below threshold and the replica gate was still 46 to 90 mV short of VBk after 200 ns.
+The stage 2 replica error is 10.3% at most (ff_cold). On the schematic the stage 1 error reaches 15.2% at ss_hot (`make schematic`), where its D1 sits 20 mV lower than the extracted one (0.612 against 0.632 V in the power bench).
+
+The pass pfet of each transmission gate has its n-well tied to its own VBk rather than to VDD. With the well on VDD, at ss, 1.62 V and -40 C both halves of the gate sat below threshold and the replica gate was still 46 to 90 mV short of VBk after 200 ns. The VB1 lane in stage 1 is wide metal from the pin to the reference slice, so that the mux, which drives the replica's gate from the pin end, sees the reference's gate voltage.
 
 ## Start-up
 
-The beta multiplier has a zero-current state. A weak pfet and an nfet form an inverter on the NMOS gate line, whose output turns on a pull-down on the PMOS gate line until the core conducts. Once the core runs, the inverter output falls and the pull-down turns off. From a 0 V ramp the reference reaches its operating-point value at every corner, and the current left in the start-up devices is at most 0.17% of the reference (ff_cold). With the pull-down removed, the core stays at zero current at tt, ss and ff.
+The beta multiplier has a zero-current state. A weak pfet (0.42/16 um) and an nfet form an inverter on the NMOS gate line, whose output turns on a pull-down on the PMOS gate line until the core conducts. Once the core runs, the inverter output falls and the pull-down turns off. From a 0 V ramp the reference reaches its operating-point value at every corner, and the current left in the start-up devices is at most 0.28% of the reference (ff_cold). With the pull-down wired to the NMOS gate line instead (the planted fault), the core stays at zero current.
 
-Power-up of the whole amplifier takes longer than the bias. The gate-bias networks (RB1 with Cin, RB2 with Cc, about 85 ns each) ring through the global loop at about 1 MHz and settle in about 1.5 us, so the func and power benches run for 2 us.
+Power-up of the whole amplifier takes longer than the bias, because the gate-bias networks (RB1 with Cin, RB2 with Cc) settle through the global loop. The func and power benches therefore run for 2 us and read their figures after 1.6 us (func) and 1.9 us (power).
+
+## Layout
+
+The core (417 x 132 um) is drawn by `layout/core.tcl` from the kit's device generators, with stage1 (140 x 77 um), stage2 (234 x 98 um) and fbnet side by side. fbnet stands at the left above the input, stage 1 next to it and stage 2 beyond a 12 um channel that carries the D1, CC and F2 column and the VSS pin.
+
+- In each stage the 20 slices, the reference and the replica form one row in one orientation, with the reference and the replica at its centre and a dummy at each end. Each slice's source resistor sits below its transistor, so the unit resistors form the same row.
+- The VSS strap runs 30 um below the blocks on metal4 and metal5, joined by separate via4 squares on an 8 um pitch, because Magic reads a via array as one node.
+- Cin is a row of four 28 um MIM units on one bottom plate, whose top plates drop to the G1 band on metal4. Cc is two rows of two units left of the stage 2 slices, with CS2 below them and the F2 port between the rows.
+
+Wire resistances of the extracted core, from `make wiring` on commit 5ccdc9f. Each is the mean drop at the loads when one ampere leaves them in equal shares.
+
+| path | resistance | in series with |
+|---|---|---|
+| stage 1 gate network, Cin plates to the 20 gates | 4.16 ohm | the 50 ohm source |
+| stage 2 gate network, Cc plates to the 20 gates | 2.82 ohm | D1 |
+| stage 1 return, slice resistors to the VSS pin | 0.47 ohm | RS1 (1.0 ohm and 4 ohm of contacts a slice over 20) |
+| stage 2 return, slice resistors to the VSS pin | 1.30 ohm | RS2 (11.4 ohm) |
+| S2 feed, RF1's S2 end to the slice resistors | 17.5 ohm | RF1 (160 ohm), including about 10 ohm of RF1's own end |
+| RFIN end of RF1 | 10.5 ohm | RF1, against 10.0 ohm estimated in the schematic |
+
+![layout of the core](layout.png)

@@ -38,7 +38,7 @@ The res_generic_po model has no end resistance. With the kit's contact resistanc
 
 ## Output impedance set by RL
 
-With RL at 150 ohm and RF2 at 1.1 kohm, Zout at ss_hot was 115 ohm below 1 GHz (S22 -8.1 dB), and Zin 88 ohm. Every impedance scales with the resistor corner (+15% at ss_hot), so both were centred too high at tt (74 and 96 ohm). The global loop also works against the RF2 loop at the output. RF2 at 400 ohm now sets the output match, with RF1 at 150 ohm for the input.
+With RL at 150 ohm and RF2 at 1.1 kohm, Zout at ss_hot was 115 ohm below 1 GHz (S22 -8.1 dB), and Zin 88 ohm. Every impedance scales with the resistor corner (+15% at ss_hot), so both were centred too high at tt (74 and 96 ohm). The global loop also works against the RF2 loop at the output. RF2 at 400 ohm then took over the output match, with RF1 at 150 ohm for the input.
 
 ## Re-centring attempts that missed
 
@@ -50,7 +50,7 @@ Single-corner `signoff sim` runs on variants of the cells, outside the repositor
 | RF2 450 to 550 ohm, RS2 10 to 13 ohm, RF1 150 to 165 ohm, 6 mA in each stage | -8.6 to -10.5 | -9.6 to -11.1 | 5.45 to 5.61 | NF over the 5.35 dB aim |
 | slices 32 or 40 um wide in stage 1, 7 mA | -8.7 to -9.3 | -8.5 to -8.7 | 5.18 to 5.30 | S22 and bandwidth (1.67 GHz) |
 
-The circuit that landed moves current from stage 2 to stage 1 (7 and 5 mA), keeps 24 um slices at L = 0.2 um in stage 1, shortens stage 2 slices to L = 0.2 um, and uses RF2 400 ohm, RF1 150 ohm, RS1 1.6 ohm and RS2 11.4 ohm.
+The schematic that came out of these attempts moved current from stage 2 to stage 1 (7 and 5 mA), kept 24 um slices at L = 0.2 um in stage 1, shortened stage 2 slices to L = 0.2 um, and used RF2 400 ohm, RF1 150 ohm, RS1 1.6 ohm and RS2 11.4 ohm. The drawn core then moved it again (the sections below): 7.5 and 4.5 mA, stage 1 slices at L = 0.18 um with RS1 1.0 ohm, RF1 160 ohm, RF2 372 ohm and RD 127.5 ohm.
 
 ## Bias-core mismatch
 
@@ -63,3 +63,57 @@ The larger core runs nbias lower, which opens the weak pull-up of the start-up i
 ## Resistor ends drawn by the generator
 
 The kit's generator puts the contacts of a res_generic_po 1.985 um from the body. That poly adds about 12 ohm to each end of an 8 um wide resistor, so an extracted end came to 22 ohm against 7 ohm of contacts. Both DRC decks pass with the contacts 0.5 um from the body, which every drawn res_generic_po now uses, and the estimate in the schematic carries the same 0.5 um.
+
+## Noise and gain lost in the first drawn core
+
+The first extraction of the drawn core (wire resistance and capacitance) gave, at ss_hot, S21 11.65 dB against 12.72 dB on the schematic, NF 5.98 dB against 5.25 dB, and S11 -8.52 dB. Shorting one group of extracted wire resistors at a time in a copy of the netlist showed where it went: the shared VSS strap between the stage 1 sources and the VSS pin cost 0.95 dB of S21 and 0.23 dB of NF, the G1 network 0.24 dB of NF, and the source connections inside the stage 1 slices 0.34 dB of S21 and 0.16 dB of NF. The diffusion contacts of a slice (the kit's 182 ohm per cut) alone add 4 to 9 ohm in series with each source resistor, which no schematic carries.
+
+- The core's VSS strap now runs 30 um below the blocks on metal4 and metal5, with separate via4 squares, and its pin sits on metal4 in the channel between the stages. The effective return of the stage 1 resistors went from 0.96 to 0.56 ohm.
+- The second drawing of stage 1 brought the G1 network from 4.7 to 1.5 ohm and D1 to G1 from 24 to 8 fF, and that of stage 2 the G2 network from 13.4 to 2.8 ohm and RFOUT from 150 to 89 fF.
+- Stage 1's source resistors are now at the least drawn length (1.65 um), so that the slice contacts take the place of part of the body.
+
+## A joined pin pair made by a wire end
+
+The first core script drew its short joins with a wire helper that runs half a width past each end. At stage 2's right edge the TP extension ran 1 um into the block and touched the VB2 route inside it, and LVS of the core reported VB2 and TP shorted. Joins onto a block's pin now stop at the pin box.
+
+## Via arrays read as one node
+
+Magic's resistance extraction reads a contact array as one node. The first VSS strap joined metal4 and metal5 with one via4 area across the whole core, and the extraction gave the same return resistance with or without it. The strap now uses separate via4 squares on an 8 um pitch.
+
+## Test-mode offset from the VB1 lane
+
+On the extracted core at tt, twenty times the stage 1 replica current was 4.1% above the stage current with no mismatch. The bias mirror's current reaches the reference slice through 18.8 ohm of VB1 lane, while the test mux drives the replica's gate from the pin end of that lane, so the replica's gate sat 6.6 mV above the stage's. At ss_hot this adds to the drain offset (9.9% with no mismatch). The lane is now wide metal from the pin to the reference.
+
+## Transients too slow on the extracted core
+
+With about 7,800 wire resistors in the extracted core, one compression run took 834 s and the power-up run did not finish in 15 minutes. ngspice's KLU solver and a maximum step of 20 ps (compression) and 200 ps (power-up, whose tone starts at 1.6 us) brought them to about 90 s each. On the schematic the two changes moved the input P1dB by 0.02 dB and the power-up gain by 0.01 dB. The noise bench keeps the default solver, because KLU breaks .noise. The test-mode deck keeps it too: with KLU one of its runs took 7 to 10 minutes, against 12 s with the default solver. Timed at tt on one run each, KLU is faster for compression (73 against 239 s), power-up (252 against 490 s), power (401 against 460 s with 30 mismatch samples) and start-up (100 against 245 s).
+
+## Stage lengths against the test rows
+
+On the extracted core at ss_hot, with the other sizes fixed, a shorter stage 1 slice lowers NF (L = 0.2, 0.18 and 0.15 um gave 5.52, 5.38 and 5.11 dB) and a shorter stage 2 slice improves S22. Both raise the replicas' drain sensitivity. With six mismatch seeds, stage 2 at L = 0.15 um gave a stage 2 replica error of 14.2% at ff_cold, which 30 seeds would take over the limit, so stage 2 stays at 0.2 um. Stage 1 at 0.18 um gave 12.6% at most (six seeds) and was taken for the noise figure.
+
+## Stage 1 gates contacted at both ends
+
+The G1 network of the drawn core is 4.16 ohm, with each two-finger slice device contacted at one end of each finger. Drawn as single-finger devices, contacted at both ends, it fell to 2.23 ohm (`make wiring`), but at ss_hot on the extracted core NF moved only from 5.43 to 5.42 dB, while the extra drain strips loaded D1: the bandwidth fell from 1.88 to 1.72 GHz and S11 from -8.28 to -7.89 dB, a miss. Stage 1 keeps the two-finger devices. The runs were single-corner `signoff sim` runs of the noise and sparam benches on a copy of the repository with `fet_nf 1` in layout/stage1.tcl.
+
+## Stage 1 replica error at ff_cold on the extracted core
+
+The first full run on the extracted core (`make signoff`, RD 121 ohm) missed test_stage1 with 15.44% at ff_cold (sample 30 of 30). At ff_cold D1 sat at 1.085 V, 0.185 V above the pad, and the 30 samples had a mean of -10.3% and a standard deviation of 2.6%, while at ss_hot (D1 at 0.668 V) the mean was +7.6%. The drain offset moves the error in opposite directions at the two corners, so D1 is now centred at 0.87 V at tt rather than at the pad's 0.9 V. RD went from 121 to 127.5 ohm (126 ohm was also tried). In single-corner runs on a copy of the repository, test_stage1 over the 30 seeds came to 14.17% at ff_cold and 13.58% at ss_hot, and NF at ss_hot moved from 5.434 to 5.440 dB.
+
+## NF over mismatch on the extracted core
+
+The nf_mismatch row (the specification's 5.5 dB over 30 seeds at tt and ss_hot) is still missed at ss_hot. NF at ss_hot on the extracted core, from `signoff sim` runs of the noise bench and the `make signoff` runs named in each section above:
+
+| attempt | NF at ss_hot, nominal | worst of 30 samples | what else moved |
+|---|---|---|---|
+| first drawn core | 5.98 dB | not run | S21 11.65 dB |
+| second drawing of the blocks, VSS strap on metal4 and metal5 | 5.72 dB | not run | |
+| re-centred for the drawn core: stage 1 at 7.5 mA and L = 0.18 um, RF1 160 ohm, RF2 372 ohm | 5.43 dB | 5.50 dB | |
+| stage 1 gates contacted at both ends | 5.42 dB | 5.48 dB | S11 -7.89 dB, a miss |
+| D1 centred at 0.87 V (RD 127.5 ohm), the circuit that landed | 5.44 dB | 5.51 dB | test_stage1 met |
+
+About 16% of the output noise at ss_hot comes from the wire resistance of the extracted core, spread over the G1 network, the VSS strap and S2, and no single group holds more than 6.3%. The row stays listed in `signoff/pending` with its best figure for the landed circuit.
+
+## Compression run stopped at a source breakpoint
+
+At the crossing ss, 1.98 V, -40 C with high resistors (`make crossings`), the compression run on the extracted core stopped at 160 ns, its stop time and the last breakpoint of the stepped source, with "timestep too small" on an S2 node, so P1dB was not measured. Moving the stop to 161 ns mended that corner, but then ss_hot stopped the same way at 80 ns, another breakpoint. Gear integration stopped at 100 ns at the crossing. The envelope is now a pwl() inside the B source, which sets no breakpoints, and every corner runs through. Against the runs that finished before, P1dB moved by 0.001 dB at ss_hot.
