@@ -2,7 +2,7 @@ VENV   := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup layout layout-plot sparam pytest signoff test crossings schematic wiring lock clean
+.PHONY: setup layout layout-plot sparam pytest signoff test crossings schematic datasheet touchstone decode model-records wiring lock clean
 
 # PYTHON ENVIRONMENT
 $(VENV)/.done: requirements.txt
@@ -81,6 +81,59 @@ schematic: setup
 	done; wait
 	grep -h '^row' build/schematic/*.log
 	! grep -h 'not measured\|schematic run failed' build/schematic/*.log
+
+# DATASHEET, OUTSIDE CI
+# Tables and curves from the last make signoff, with noise sweeps of its own.
+# The datasheet names the commit of the working tree, so run make signoff on
+# that commit first.
+SIGNOFF_SPEC := build/signoff/neeband/spec
+DATASHEET_RUN = `make signoff` on commit $(shell git describe --always --dirty)
+
+datasheet: setup layout
+	test -d $(SIGNOFF_SPEC) || { echo "no $(SIGNOFF_SPEC): run make signoff first"; exit 1; }
+	for corner in $(LOCKED_CORNERS); do \
+	    signoff sim sweeps/datasheet.toml noise_sweep --corner $$corner --samples 0 \
+	        --out build/datasheet/noise_$$corner > build/datasheet_noise_$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) -m analysis.plot_datasheet $(SIGNOFF_SPEC) build/datasheet doc
+	$(PYTHON) -m analysis.datasheet $(SIGNOFF_SPEC) doc/datasheet.in.md doc/datasheet.md --run '$(DATASHEET_RUN)'
+
+# TOUCHSTONE FILES FOR A RECEIVER BUDGET, OUTSIDE CI
+touchstone: setup layout
+	mkdir -p build/touchstone
+	for corner in $(LOCKED_CORNERS); do \
+	    signoff sim signoff/neeband.toml sparam --corner $$corner --samples 0 \
+	        --out build/touchstone/run_$$corner > build/touchstone/$$corner.log 2>&1 \
+	    && cp build/touchstone/run_$$corner/spec/sparam/$$corner/neeband.s2p \
+	        build/touchstone/neeband_$$corner.s2p || exit 1; \
+	done
+	ls build/touchstone/*.s2p
+
+# TEST DECODE FROM THE FLOW'S NETLIST
+# Synthesis alone, then cells/test_decode.spice from its gate netlist. The
+# flow bench of signoff runs the whole flow.
+decode: setup
+	mkdir -p build/flow
+	$(MAKE) -C build/flow -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow synth
+	$(PYTHON) flow/decode_spice.py build/flow/results/sky130hd/test_ctrl/base/1_2_yosys.v cells/test_decode.spice
+
+# MODEL RECORDS AT TT, OUTSIDE CI
+# The model bench fits the Verilog-A model at tt, then the records run on the
+# model alone. doc/model_records.md lists every record, failed ones too, and
+# the target fails when one failed.
+MODEL_CONFIG ?= signoff/neeband.toml
+MODEL_RECORDS ?= build/model_records
+MODEL_RECORDS_RUN = `make model-records` on commit $(shell git describe --always --dirty)
+
+model-records: setup layout
+	rm -rf $(MODEL_RECORDS)
+	mkdir -p $(MODEL_RECORDS)
+	signoff sim $(MODEL_CONFIG) model --corner tt --samples 0 --out $(MODEL_RECORDS)/bench \
+	    > $(MODEL_RECORDS)/bench.log 2>&1; \
+	bench=$$?; \
+	$(PYTHON) benches/model_records.py $(MODEL_RECORDS)/bench/spec/model/tt \
+	    $(MODEL_RECORDS)/records doc/model_records.md --run '$(MODEL_RECORDS_RUN)' \
+	    --bench-log $(MODEL_RECORDS)/bench.log --bench-status $$bench
 
 # WIRING OF THE EXTRACTED CORE, OUTSIDE CI
 wiring: setup layout

@@ -11,11 +11,8 @@ XPULLTSEL1 TSEL VDD pulltsel VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as
 XPULLTSEL2 pulltsel VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; same as TEST
 
 * DECODE
-XSELINV TSEL VSS VSS VDD VDD tsel_b sky130_fd_sc_hd__inv_1  ; smallest cells, the outputs only drive switch gates
-XDEC1 TEST tsel_b VSS VSS VDD VDD on1_b sky130_fd_sc_hd__nand2_1
-XDEC2 TEST TSEL VSS VSS VDD VDD on2_b sky130_fd_sc_hd__nand2_1
-XON1 on1_b VSS VSS VDD VDD on1 sky130_fd_sc_hd__inv_1
-XON2 on2_b VSS VSS VDD VDD on2 sky130_fd_sc_hd__inv_1
+* test_ctrl as the flow synthesized it, from cells/test_decode.spice
+XDECODE TEST TSEL on1 on1_b on2 on2_b VDD VSS test_decode
 
 * REPLICA 1 GATE SWITCH
 * The pfet well is tied to VB1 rather than VDD, so it needs its own n-well. Without body effect the pfet

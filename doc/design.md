@@ -4,7 +4,7 @@
 
 Stage 1 runs 7.5 mA and stage 2 4.5 mA from the bias, in 20 slices each (375 and 225 uA a slice). Each stage has one more slice, diode-connected, into which the bias forces the slice current (VB1, VB2), and one replica slice whose drain is the test pad TP. VB1 and VB2 reach the gates through 11 kohm res_high_po resistors that carry no DC current, so each stage runs at 20 times its reference.
 
-- RD is 127.5 ohm, which puts D1 at 0.87 V at tt rather than at the pad's 0.9 V. The drain offset of the stage 1 replica then splits between ss_hot, where D1 falls to 0.63 V, and ff_cold, where it rises to 1.06 V (see Test mode).
+- RD is 127.5 ohm, which puts D1 at 0.87 V at tt, 33 mV under the 0.9 V that the specification sets for each drain at typical. The drain offset of the stage 1 replica then splits between ss_hot, where D1 falls to 0.63 V, and ff_cold, where it rises to 1.06 V (see Test mode). With D1 at 0.897 V (RD 121 ohm) the stage 1 replica error reached 15.4% at ff_cold (`doc/failures.md`).
 - RL is 197 ohm, which puts RFOUT near 0.9 V at tt. RF2 carries almost no DC current, because its ends sit within 30 mV of each other.
 - RFIN has no DC path but RF1, so it sits at the level of S2 (54 mV at tt).
 - The bias is a beta multiplier (25 uA at tt) whose NMOS devices run at the current density and length of the stage slices, so the slices' gm tracks 1/R of its res_high_po resistor. Its core devices are 8/1.33 um, large enough that mismatch spreads the stage currents by about 2% (one sigma). A PMOS mirror of 16/2 um units gives 30 units (375 uA) to the stage 1 reference and 18 units (225 uA) to stage 2.
