@@ -122,7 +122,7 @@ decode: setup
 # model alone. doc/model_records.md lists every record, failed ones too, and
 # the target fails when one failed.
 MODEL_CONFIG ?= signoff/neeband.toml
-MODEL_RECORDS ?= build/model_records
+MODEL_RECORDS ?= $(CURDIR)/build/model_records
 MODEL_RECORDS_RUN = `make model-records` on commit $(shell git describe --always --dirty)
 
 model-records: setup layout

@@ -50,6 +50,7 @@ def simulate(text, folder, name):
 
 
 def build_model(folder):
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     osdi = folder / "neeband.osdi"
     log = folder / "openvaf.log"

@@ -43,9 +43,8 @@ vps2 ps2 0 0
 set num_threads=1
 save i(vdd) v(vdd) v(d1) v(rfout) v(vb1) v(vb2) v(xcore.s2) i(vload1) i(vload2) i(vrf2)
 save v(xcore.xstage1.g1) v(xcore.xstage1.xref.s) v(xcore.xstage2.g2)
-* The KLU solver runs this deck faster than the default one on the extracted
-* core (401 s against 460 s at tt with its 30 mismatch samples, timed once).
-option klu
+* The default solver. With KLU, runs of this deck at ss_hot on one extraction
+* of the core took over 15 minutes each, against 47 s without.
 tran 1n 2u uic
 
 * SUPPLY POWER OVER THE LAST 100 NS

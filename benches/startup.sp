@@ -28,9 +28,8 @@ let iref_op = @m.x1.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 save @m.x1.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 save @m.x1.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
 save @m.x1.xbias.xmsp.msky130_fd_pr__pfet_01v8[id]
-* The KLU solver runs this deck faster than the default one on the extracted
-* core (100 s against 245 s at tt, timed on one run of each).
-option klu
+* The default solver. With KLU the power deck, which ramps the supply in the
+* same way, stalled for over 15 minutes at ss_hot on one extraction of the core.
 tran 2n 6u uic
 let iref = @m.x1.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 let istartup = abs(@m.x1.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]) + abs(@m.x1.xbias.xmsp.msky130_fd_pr__pfet_01v8[id])

@@ -86,7 +86,7 @@ On the extracted core at tt, twenty times the stage 1 replica current was 4.1% a
 
 ## Transients too slow on the extracted core
 
-With about 7,800 wire resistors in the extracted core, one compression run took 834 s and the power-up run did not finish in 15 minutes. ngspice's KLU solver and a maximum step of 20 ps (compression) and 200 ps (power-up, whose tone starts at 1.6 us) brought them to about 90 s each. On the schematic the two changes moved the input P1dB by 0.02 dB and the power-up gain by 0.01 dB. The noise bench keeps the default solver, because KLU breaks .noise. The test-mode deck keeps it too: with KLU one of its runs took 7 to 10 minutes, against 12 s with the default solver. Timed at tt on one run each, KLU is faster for compression (73 against 239 s), power-up (252 against 490 s), power (401 against 460 s with 30 mismatch samples) and start-up (100 against 245 s).
+With about 7,800 wire resistors in the extracted core, one compression run took 834 s and the power-up run did not finish in 15 minutes. ngspice's KLU solver and a maximum step of 20 ps (compression) and 200 ps (power-up, whose tone starts at 1.6 us) brought them to about 90 s each. On the schematic the two changes moved the input P1dB by 0.02 dB and the power-up gain by 0.01 dB. The noise bench keeps the default solver, because KLU breaks .noise. The test-mode deck keeps it too: with KLU one of its runs took 7 to 10 minutes, against 12 s with the default solver. Timed at tt on one run each, KLU is faster for compression (73 against 239 s), power-up (252 against 490 s), power (401 against 460 s with 30 mismatch samples) and start-up (100 against 245 s). It was then dropped from the power and start-up decks: in a CI run, the power runs at ss_hot with mismatch took over 15 minutes each with KLU on that run's extraction of the core, against 47 s for one of them with the default solver, while the earlier runs of the same deck had taken about a minute. That run's extraction, from the same layout script, named and ordered the pieces of the resistor network differently from the earlier extractions, and KLU's time follows the netlist.
 
 ## Stage lengths against the test rows
 
