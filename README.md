@@ -20,7 +20,7 @@ The amplifier is a pair of common-source stages with dual-loop resistive feedbac
   +------------------- RF1 || CF1 ---------------+
 
  bias:     beta multiplier with start-up, PMOS mirror -> reference slice 1 (VB1), reference slice 2 (VB2)
- testmux:  TEST, TSEL -> kit-cell decode -> replica gates REPG1, REPG2 switched between VBk and VSS
+ testmux:  TEST, TSEL -> test_decode (test_ctrl from the flow) -> replica gates REPG1, REPG2 switched between VBk and VSS
  replicas: one stage slice each, drains wired to TP
 ```
 
@@ -33,7 +33,8 @@ Each leaf block is one SPICE subcircuit in `cells/`. stage1, stage2 and fbnet ar
 | fbnet | RF1 parallel CF1 | S2 RFIN |
 | core | stage1, stage2 and fbnet, drawn | RFIN IN1 D1 CC F2 RFOUT VB1 VB2 REPG1 REPG2 TP VDD1 VDD2 VSS |
 | bias | beta multiplier (res_high_po), start-up, PMOS mirror with 375 uA and 225 uA outputs | VB1 VB2 VDD VSS |
-| testmux | pull-downs on TEST and TSEL, decode from sky130_fd_sc_hd cells, a transmission gate and a clamp for each replica gate | VB1 VB2 REPG1 REPG2 TEST TSEL VDD VSS |
+| testmux | pull-downs on TEST and TSEL, the decode test_decode, a transmission gate and a clamp for each replica gate | VB1 VB2 REPG1 REPG2 TEST TSEL VDD VSS |
+| test_decode | `rtl/test_ctrl.sv` synthesized by the kit's stock OpenROAD flow, written as sky130_fd_sc_hd cells by `flow/decode_spice.py` (generated, `make decode`) | TEST TSEL ON1 ON1_B ON2 ON2_B VDD VSS |
 
 Three groups of core pins are drawn side by side and joined by the level above: RFIN with IN1 (the input of Cin), D1 with CC (the input of Cc) and F2 (the D1 end of RF2), and VDD1 (RD) with VDD2 (RL). The stability bench opens the global and RF2 loops at the first two, and the test-mode and power benches read each stage's drain current from ammeters in VDD1, VDD2 and the F2 link.
 
@@ -70,9 +71,15 @@ Every locked transistor row is met on the extracted core at the four locked corn
 | start-up current left | at most 1% | 0.12% | 0.28% | ff_cold | 0.12% | 0.28% | met |
 | model S21 against transistors | at most 0.5 dB | | | | | | pending, the model is not built yet |
 | IIP3 of the model (stretch) | at least -10 dBm | | | | | | pending, the model is not built yet |
-| logic bench, reset test, flow slack and violations | | | | | | | pending, the RTL is not built yet |
+| logic bench failures | 0 | 0 | | | | | met, Icarus |
+| outputs unknown or not in normal mode after reset, pins undriven | 0 | 0 | | | | | met, Icarus |
+| flow: worst setup or hold slack, slow corner, 5% derate | at least 0 ns | 0.896 ns | | | | | met, routed test_ctrl |
+| flow: worst setup or hold slack, fast corner, 5% derate | at least 0 ns | 0.316 ns | | | | | met, routed test_ctrl |
+| flow: routed DRC and antenna violations | 0 | 0 | | | | | met, routed test_ctrl |
 
-Our own rows, from the same runs:
+The logic and flow rows have no corner. They come from `signoff sim signoff/neeband.toml logic` and `signoff sim signoff/neeband.toml flow` on the commit that added the test logic (2026-12-23), with the flow's own slow and fast Liberty corners.
+
+Our own rows, from the same runs as the transistor rows:
 
 | row | limit | tt, extracted | worst, extracted | worst corner | status |
 |---|---|---|---|---|---|
@@ -96,7 +103,7 @@ Runs at the crossings of the ranges outside the locked corners are in `doc/cross
 
 Everything is judged with `signoff`, the project's sign-off tool, which must be installed on the machine (`signoff help`). It has two configurations: `signoff/core.toml` (kind analog: DRC, LVS and extraction of the drawn core, with one row on the core alone) and `signoff/neeband.toml` (kind models: every locked row, simulated on the extracted core with bias and testmux as schematics). Only the last line SIGNOFF PASS of a run is a sign-off. SIGNOFF OPEN means every failing item is on the pending list.
 
-On a fresh machine with the EDA image (ngspice 45, Magic, Netgen, KLayout, the sky130A kit in `$PDK_ROOT` and `signoff`), these commands do everything, each setting up its Python environment from `requirements.txt` first:
+On a fresh machine with the EDA image (ngspice 45, Magic, Netgen, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, the sky130A kit in `$PDK_ROOT` and `signoff`), these commands do everything, each setting up its Python environment from `requirements.txt` first:
 
 ```
 make layout    # Magic draws the core into build/gds/core.gds
@@ -106,6 +113,9 @@ make wiring    # extracts the core and prints its gate-network, return and feed 
 make schematic # every bench at the locked corners on the schematic netlists, outside CI
 make crossings # every bench at the crossings of the ranges, outside CI
 make layout-plot # doc/layout.png from the GDS
+make decode    # synthesizes rtl/test_ctrl.sv and writes cells/test_decode.spice
+make datasheet # doc/datasheet.md and its curves from the last make signoff, outside CI
+make touchstone # build/touchstone/neeband_CORNER.s2p at each locked corner, outside CI
 ```
 
 `make crossings` and `make schematic` fail when a run crashes or a figure is not measured, and print missed rows with the others.
@@ -116,11 +126,14 @@ make layout-plot # doc/layout.png from the GDS
 
 | folder | contents |
 |---|---|
-| cells/ | one SPICE subcircuit for each leaf block, and the drawn core |
+| cells/ | one SPICE subcircuit for each leaf block, the drawn core and the generated test decode |
+| rtl/ | test_ctrl, the test-mode decode in SystemVerilog |
+| flow/ | the OpenROAD flow of test_ctrl and the generator of cells/test_decode.spice |
 | layout/ | Magic Tcl scripts that draw stage1, stage2 and fbnet and join them into the core, and the layout plot |
 | top/ | the top-level netlist |
-| benches/ | ngspice decks, one for each bench |
+| benches/ | ngspice decks, one for each bench, and the command benches of the logic and the flow |
+| sweeps/ | configurations for runs outside CI: the crossings and the datasheet's noise sweep |
 | analysis/ | measurement scripts run after the benches (numpy, scikit-rf) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the measurement scripts, with their inputs in tests/cases/ |
+| tests/ | pytest tests of the measurement scripts, with their inputs in tests/cases/, the Icarus benches of the logic in tests/logic/ and the planted faults in tests/faults/ |
 | doc/ | design notes, the design review and the design failures |
