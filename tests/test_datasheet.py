@@ -69,3 +69,8 @@ def test_template_needs_its_marker(tmp_path):
     with pytest.raises(MeasurementError, match="needs one"):
         datasheet.write(template, tmp_path, tmp_path / "out.md", "a run")
     assert datasheet.main([str(tmp_path), str(tmp_path / "absent.md"), str(tmp_path / "out.md"), "--run", "x"]) == 1
+
+
+def test_command_bench_log_is_read(tmp_path):
+    run_folder(tmp_path, "model", "tt", "fitting\niip3_dbm = -6.5\n", "command.log")
+    assert datasheet.read_figures(tmp_path / "model" / "tt") == {"iip3_dbm": -6.5}

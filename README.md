@@ -51,7 +51,7 @@ Three groups of core pins are drawn side by side and joined by the level above: 
 
 ## Results
 
-Every locked transistor row is met on the extracted core at the four locked corners. The extracted columns come from `make signoff` on commit 5ccdc9f (2026-12-23): the core extracted by Magic with wire resistance and capacitance, bias and testmux as schematics. The schematic columns come from `make schematic` on the same commit, which runs every bench at the same corners on the schematic netlists, so the cost of the layout can be read across. The worst corner is the corner of the worst extracted value, and test-mode figures are the worst of 30 mismatch samples at each corner.
+Every locked transistor row is met on the extracted core at the four locked corners. The extracted columns come from `make signoff` on commit c4c28d5 (2026-12-23), whose figures agree within 0.1% with those of the same run on commit 5ccdc9f, before the power and start-up decks dropped KLU: the core extracted by Magic with wire resistance and capacitance, bias and testmux as schematics. The schematic columns come from `make schematic` on commit 5ccdc9f, which runs every bench at the same corners on the schematic netlists, so the cost of the layout can be read across. The worst corner is the corner of the worst extracted value, and test-mode figures are the worst of 30 mismatch samples at each corner.
 
 | row | limit | tt, extracted | worst, extracted | worst corner | tt, schematic | worst, schematic | status |
 |---|---|---|---|---|---|---|---|
@@ -69,15 +69,15 @@ Every locked transistor row is met on the extracted core at the four locked corn
 | phase margin, global and RF2 loops | at least 45 deg | 180 deg | 180 deg | all | 180 deg | 180 deg | met (loop gain peaks at -5.8 dB, ff_cold) |
 | bias after start-up over operating point | 0.95 to 1.05 | 1.000 | 1.000 | all | 1.000 | 1.000 | met |
 | start-up current left | at most 1% | 0.12% | 0.28% | ff_cold | 0.12% | 0.28% | met |
-| model S21 against transistors | at most 0.5 dB | | | | | | pending, the model is not built yet |
-| IIP3 of the model (stretch) | at least -10 dBm | | | | | | pending, the model is not built yet |
+| model S21 against transistors at 1 GHz | at most 0.5 dB | 0.021 dB | 0.035 dB | ss_hot | | | met, model against extracted |
+| IIP3 of the model at 1 GHz (stretch) | at least -10 dBm | -6.4 dBm | -9.4 dBm | ss_cold | | | met, model |
 | logic bench failures | 0 | 0 | | | | | met, Icarus |
 | outputs unknown or not in normal mode after reset, pins undriven | 0 | 0 | | | | | met, Icarus |
 | flow: worst setup or hold slack, slow corner, 5% derate | at least 0 ns | 0.896 ns | | | | | met, routed test_ctrl |
 | flow: worst setup or hold slack, fast corner, 5% derate | at least 0 ns | 0.316 ns | | | | | met, routed test_ctrl |
 | flow: routed DRC and antenna violations | 0 | 0 | | | | | met, routed test_ctrl |
 
-The logic and flow rows have no corner. They come from `signoff sim signoff/neeband.toml logic` and `signoff sim signoff/neeband.toml flow` on the commit that added the test logic (2026-12-23), with the flow's own slow and fast Liberty corners.
+The model rows come from the model bench of `make signoff` on commit c4c28d5, which simulates the transistors at each corner, fits the Verilog-A model to them and runs it. The logic and flow rows have no corner. They come from the same run (the flow with its own slow and fast Liberty corners), and agree with the `signoff sim` runs made when the test logic was added. The datasheet, `doc/datasheet.md`, gives every figure over the four corners with its source, and `doc/model_records.md` the longer records on the model.
 
 Our own rows, from the same runs as the transistor rows:
 

@@ -22,7 +22,7 @@ Neeband is a 50-ohm wideband low-noise amplifier for the front end of a multista
 | source and load | 50 ohm, DC-blocked on the board |
 | test pad | 0.9 V, forced by the tester |
 
-The four corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C, high resistors and capacitors) and ff_cold (ff, 1.98 V, -40 C, low resistors and capacitors), as locked for sign-off.
+The four corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors), ss_hot (ss, 1.62 V, 85 C, high resistors and capacitors) and ff_cold (ff, 1.98 V, -40 C, low resistors and capacitors), as locked for sign-off.
 
 ## Performance
 
@@ -34,15 +34,15 @@ The specification sets power at typical only. D1, the first stage's drain, sits 
 
 ## Curves
 
-S-parameters at the four corners, extracted:
+S-parameters at the four corners, extracted, from the run named above:
 
 ![S-parameters over the corners](datasheet_sparam.png)
 
-Gain against available input power at 1 GHz, from the stepped compression transient, extracted:
+Gain against available input power at 1 GHz, from the stepped compression transient of the same run, extracted:
 
 ![gain against input power](datasheet_compression.png)
 
-Noise figure against frequency, extracted:
+Noise figure against frequency, extracted, from the noise_sweep bench of sweeps/datasheet.toml, which `make datasheet` runs at each corner on the same commit:
 
 ![noise figure against frequency](datasheet_nf.png)
 

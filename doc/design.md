@@ -105,3 +105,16 @@ Wire resistances of the extracted core, from `make wiring` on commit 5ccdc9f. Ea
 | RFIN end of RF1 | 10.5 ohm | RF1, against 10.0 ohm estimated in the schematic |
 
 ![layout of the core](layout.png)
+
+## Model
+
+`models/neeband.va` is the amplifier between its two ports: each port is a resistance in parallel with a capacitance (the pads included), and the output is a current a1 x + a3 x^3 of the input voltage through two real poles, each a ddt section. The model bench (`benches/model.py`) simulates the transistors at each corner, fits the port impedances, a1 and the poles to their S-parameters from 50 MHz to 3 GHz, and a3 to the stepped compression transient, then builds the model with OpenVAF and runs its S-parameters and a two-tone test at 1000 and 1010 MHz. From `make signoff` on commit c4c28d5:
+
+| corner | a1 (mS) | a3 (A/V^3) | Rin (ohm) | Rout (ohm) | poles (GHz) | S21 error at 1 GHz (dB) | IIP3 (dBm) |
+|---|---|---|---|---|---|---|---|
+| tt | 104.4 | -4.04 | 81.2 | 84.6 | 2.42, 14.0 | 0.021 | -6.4 |
+| ss_cold | 98.9 | -7.32 | 86.6 | 92.3 | 2.16, 11.7 | 0.029 | -9.4 |
+| ss_hot | 94.9 | -3.87 | 92.9 | 100.1 | 1.99, 12.2 | 0.035 | -7.0 |
+| ff_cold | 118.7 | -4.61 | 69.9 | 72.7 | 3.08, 20.4 | 0.011 | -5.9 |
+
+The model is one-way (S12 = 0) and DC-coupled, so it leaves out the reverse isolation (-36 dB) and the roll-off below about 10 MHz. Its cubic holds below compression only.
