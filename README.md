@@ -129,6 +129,7 @@ make touchstone # build/touchstone/neeband_CORNER.s2p at each locked corner, out
 | cells/ | one SPICE subcircuit for each leaf block, the drawn core and the generated test decode |
 | rtl/ | test_ctrl, the test-mode decode in SystemVerilog |
 | flow/ | the OpenROAD flow of test_ctrl and the generator of cells/test_decode.spice |
+| models/ | the Verilog-A model, fitted and run by the model bench |
 | layout/ | Magic Tcl scripts that draw stage1, stage2 and fbnet and join them into the core, and the layout plot |
 | top/ | the top-level netlist |
 | benches/ | ngspice decks, one for each bench, and the command benches of the logic and the flow |
@@ -136,4 +137,4 @@ make touchstone # build/touchstone/neeband_CORNER.s2p at each locked corner, out
 | analysis/ | measurement scripts run after the benches (numpy, scikit-rf) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests of the measurement scripts, with their inputs in tests/cases/, the Icarus benches of the logic in tests/logic/ and the planted faults in tests/faults/ |
-| doc/ | design notes, the design review and the design failures |
+| doc/ | the datasheet and its template, design notes, the design review, the design failures, the crossings and the model records |
