@@ -109,16 +109,20 @@ def write_touchstone(folder, frequency, s11, s21, s12, s22, z0=50.0):
     network.write_touchstone(filename="neeband", dir=str(folder), skrf_comment=False)
 
 
+def read_sparameters(path):
+    """Frequency and (S11, S21, S12, S22) of an sparam.txt written by wrdata."""
+    table = read_wrdata(path, scale="frequency")
+    return table.scale_values(), [
+        table.vector(name, complex_values=True) for name in ("S_1_1", "S_2_1", "S_1_2", "S_2_2")
+    ]
+
+
 def measure(argv):
     parser = argparse.ArgumentParser(prog="analysis.sparam")
     parser.parse_args(argv)
 
     path = signoff_file("sparam.txt")
-    table = read_wrdata(path, scale="frequency")
-    frequency = table.scale_values()
-    s11, s21, s12, s22 = (
-        table.vector(name, complex_values=True) for name in ("S_1_1", "S_2_1", "S_1_2", "S_2_2")
-    )
+    frequency, (s11, s21, s12, s22) = read_sparameters(path)
     write_touchstone(path.parent, frequency, s11, s21, s12, s22)
     return sparam_figures(frequency, s11, s21, s12, s22)
 

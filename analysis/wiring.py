@@ -60,6 +60,16 @@ def net_of(node):
     return node.split("__")[0]
 
 
+def resistors_to_vss(netlist, width):
+    """Nodes of every res_generic_po of that width with one end on VSS and the other off it."""
+    return [
+        nodes
+        for (kind, nodes), sizes in zip(netlist.devices, netlist.sizes)
+        if kind == POLY and sizes.get("w") == width
+        and net_of(nodes[1]) == "VSS" and net_of(nodes[0]) != "VSS"
+    ]
+
+
 def spread_resistance(wires, feeds, loads):
     """Mean voltage of the loads when one ampere leaves them in equal shares
     and enters at the feeds, which are joined. For a gate or source network
@@ -121,12 +131,7 @@ def core_figures(netlist):
     # STAGE 1 RETURN TO THE VSS PIN
     # The VSS ends of the stage 1 slice resistors (the 12 um wide ones with an
     # end on VSS), each slice's current in an equal share.
-    returns = [
-        nodes[1]
-        for (kind, nodes), sizes in zip(netlist.devices, netlist.sizes)
-        if kind == POLY and sizes.get("w") == STAGE1_SLICE_RESISTOR_W
-        and net_of(nodes[1]) == "VSS" and net_of(nodes[0]) != "VSS"
-    ]
+    returns = [nodes[1] for nodes in resistors_to_vss(netlist, STAGE1_SLICE_RESISTOR_W)]
     if not returns:
         raise MeasurementError(f"{netlist.path}: no stage 1 slice resistor ends on VSS")
     figures["stage1_return_ohm"] = spread_resistance(wires, ["VSS"], returns)
@@ -140,12 +145,7 @@ def stage2_figures(netlist, figures):
     # The feed runs from the S2 end of RF1's body, so it includes that end's
     # contacts and poly, about 10 ohm, which the schematic counts in RF1.
     wires = netlist.wires
-    slices = [
-        nodes
-        for (kind, nodes), sizes in zip(netlist.devices, netlist.sizes)
-        if kind == POLY and sizes.get("w") == STAGE2_SLICE_RESISTOR_W
-        and net_of(nodes[0]) == "s2" and net_of(nodes[1]) == "VSS"
-    ]
+    slices = [nodes for nodes in resistors_to_vss(netlist, STAGE2_SLICE_RESISTOR_W) if net_of(nodes[0]) == "s2"]
     if not slices:
         raise MeasurementError(f"{netlist.path}: no stage 2 slice resistors between S2 and VSS")
     figures["stage2_return_ohm"] = spread_resistance(wires, ["VSS"], [nodes[1] for nodes in slices])

@@ -128,14 +128,6 @@ def two_tone(folder, card, osdi, level_dbm, f1=TONES[0], f2=TONES[1], window=TWO
     return twotone.intermodulation(time, source, load, f1, f2, stop, window), (time, source, load)
 
 
-def read_sparameters(path):
-    table = read_wrdata(path, scale="frequency")
-    frequency = table.scale_values()
-    return frequency, [
-        table.vector(name, complex_values=True) for name in ("S_1_1", "S_2_1", "S_1_2", "S_2_2")
-    ]
-
-
 # BENCH
 def measure(argv):
     if argv:
@@ -146,7 +138,7 @@ def measure(argv):
     simulate(transistor_deck("benches/sparam.sp"), folder / "transistor_sparam", "sparam")
     simulate(transistor_deck("benches/compression.sp"), folder / "transistor_compression", "compression")
 
-    frequency, (s11, s21, s12, s22) = read_sparameters(folder / "transistor_sparam" / "sparam.txt")
+    frequency, (s11, s21, s12, s22) = sparam.read_sparameters(folder / "transistor_sparam" / "sparam.txt")
     transistor = sparam.sparam_figures(frequency, s11, s21, s12, s22)
     record = read_wrdata(folder / "transistor_compression" / "compression.txt", scale="time")
     source_amplitudes, load_amplitudes = compression.step_amplitudes(
@@ -173,7 +165,7 @@ def measure(argv):
     sparam_folder = simulate(
         model_deck("model_sparam.sp", model=card, osdi=osdi), model_folder / "sparam", "sparam"
     )
-    model_frequency, (m11, m21, _, m22) = read_sparameters(sparam_folder / "sparam.txt")
+    model_frequency, (m11, m21, _, m22) = sparam.read_sparameters(sparam_folder / "sparam.txt")
     levels = [
         two_tone(model_folder / f"twotone_{index}", card, osdi, level)[0]
         for index, level in enumerate(TWO_TONE_DBM, start=1)
