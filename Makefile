@@ -51,7 +51,7 @@ test: pytest signoff
 # One corner after another, since runs of one bench share a folder. signoff sim
 # exits 0 when a figure is not measured, so the logs are searched for that. A
 # missed row exits 1 and is printed with the others.
-CROSSINGS := ss_cold_hv ff_hot_lv ss_hot_res_low ff_cold_res_high
+CROSSINGS := ss_cold_hv ss_hot_res_low ff_cold_res_high
 CROSSING_BENCHES := sparam noise compression testmode power func stability startup
 
 crossings: setup layout
@@ -68,7 +68,7 @@ crossings: setup layout
 # SCHEMATIC COLUMN, OUTSIDE CI
 # Every bench at the locked corners on the schematic netlists, so that the
 # cost of the layout can be read beside the extracted rows of signoff run.
-LOCKED_CORNERS := tt ss_cold ss_hot ff_cold
+LOCKED_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 schematic: setup
 	mkdir -p build/schematic

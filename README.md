@@ -51,7 +51,7 @@ Three groups of core pins are drawn side by side and joined by the level above: 
 
 ## Results
 
-Every locked transistor row is met on the extracted core at the four locked corners. The extracted columns come from `make signoff` on commit c4c28d5 (2026-12-23), whose figures agree within 0.1% with those of the same run on commit 5ccdc9f, before the power and start-up decks dropped KLU: the core extracted by Magic with wire resistance and capacitance, bias and testmux as schematics. The schematic columns come from `make schematic` on commit 5ccdc9f, which runs every bench at the same corners on the schematic netlists, so the cost of the layout can be read across. The worst corner is the corner of the worst extracted value, and test-mode figures are the worst of 30 mismatch samples at each corner.
+Every locked transistor row is met on the extracted core at the first four locked corners. The locked limits have since gained a fifth corner, ff_hot (ff, 1.62 V, 85 C, low resistors and capacitors), where this core misses S21 (10.16 dB), the power-up gain (10.10 dB), NF (5.60 dB) and the stage 1 replica error (28.2%), each listed in `signoff/pending` with its figure (`signoff sim signoff/neeband.toml BENCH --corner ff_hot` on the extracted core). The tables below cover the first four corners. The extracted columns come from `make signoff` on commit c4c28d5 (2026-12-23), whose figures agree within 0.1% with those of the same run on commit 5ccdc9f, before the power and start-up decks dropped KLU: the core extracted by Magic with wire resistance and capacitance, bias and testmux as schematics. The schematic columns come from `make schematic` on commit 5ccdc9f, which runs every bench at the same corners on the schematic netlists, so the cost of the layout can be read across. The worst corner is the corner of the worst extracted value, and test-mode figures are the worst of 30 mismatch samples at each corner.
 
 | row | limit | tt, extracted | worst, extracted | worst corner | tt, schematic | worst, schematic | status |
 |---|---|---|---|---|---|---|---|
