@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through two reviews before design work. Each took only the requirements and the plan, and worked concrete cases through the plan without a simulator. The first cut was then reviewed by reading its cells, benches and run folders, with a few single-corner runs on copies of the cells. The table keeps each failing case, its severity, the fix and the run or test that now covers it. Rows 1 to 9 are from the first review, rows 10 to 12 from the second and rows 13 to 18 from the review of the first cut. Figures named in the last column are printed by ``signoff run signoff/neeband.toml`` and ``signoff run signoff/core.toml``.
+The plan went through two reviews before design work. Each took only the requirements and the plan, and worked concrete cases through the plan without a simulator. The first cut was then reviewed by reading its cells, benches and run folders, with a few single-corner runs on copies of the cells. The table keeps each failing case, its severity, the fix and the run or test that now covers it. Rows 1 to 9 are from the first review, rows 10 to 12 from the second, rows 13 to 18 from the review of the first cut, rows 19 to 25 from the review of the drawn core, rows 26 to 29 from the review of revision 4 of the plan and rows 30 to 34 from a fresh review of the cascode as sized. Figures named in the last column are printed by ``signoff run signoff/neeband.toml`` and ``signoff run signoff/core.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -83,3 +83,67 @@ The plan went through two reviews before design work. Each took only the require
      - blocks test_stage1 at a crossing
      - The stage current spread was cut (row 17), the VB1 lane's drop removed, the stage 1 slice length chosen against NF with the replica error in view, and D1 centred at 0.87 V at tt (RD 127.5 ohm) so that the drain offset splits between ss_hot and ff_cold.
      - test_stage1 over 30 seeds at every corner; ``make crossings``
+   * - At ff, 1.62 V, 85 C with low passives the drawn core gives S21 10.16 dB, power-up gain 10.10 dB, NF 5.60 dB and a stage 1 replica error of 28.2%. A slice's gm/gds falls to 11.7 there, so the slices' output resistance is about RD.
+     - blocks s21_500m, function, nf_1g, test_stage1 at ff_hot
+     - ff_hot is a locked corner. A cascode over each stage 1 slice was sized and drawn (see rows 26 to 34). It met S21 (11.84 dB) and the replica row at ff_hot but lost S11 at ss_hot, so it is not landed, and the four rows stay open at ff_hot.
+     - every row at ff_hot; the four misses in ``signoff/pending``; doc/failures.md
+   * - Over temperature a stage 1 slice goes from 331 to 404 uA while its gm falls from 4.52 to 4.05 mS, and no figure shows gm.
+     - no figure for the constant-gm claim
+     - Open for the landed core. With the cascode the power bench printed gm and gds of a slice of each stage from probe devices, and gm1 moved by -3.7% from -40 to 85 C at tt on the schematic.
+     - not yet covered on the landed core
+   * - D1 sits at 0.87 V at tt, not at the 0.9 V set for each drain at typical.
+     - departs from the design point
+     - Open for the landed core. The cascoded circuit centres D1 at 0.894 V and RFOUT at 0.907 V on the schematic.
+     - op_d1_v and op_d2_v at tt
+   * - Layout cost at tt: S21 12.84 to 11.95 dB, bandwidth 3.00 to 2.14 GHz, NF 4.13 to 4.69 dB, S11 -11.31 to -9.67 dB.
+     - thins every margin
+     - Open. A compact core with short returns and gate networks is the next layout.
+     - schematic and extracted columns of the results
+   * - The power bench reads M1's VDSAT on a probe of L = 0.2 um while the slices are 0.18 um.
+     - m1_headroom measured on another device
+     - Open for the landed core. The cascoded circuit's probes copy the slices' device lines, held equal by a test.
+     - not yet covered on the landed core
+   * - The design notes say that the beta multiplier's devices run at the slices' current density and length. They are 8/1.33 um.
+     - a false statement in the design notes
+     - The note in doc/design.md is corrected.
+     - doc/design.md
+   * - NF is 6.0 dB at 100 MHz and 7.4 dB at 50 MHz at tt on the extraction, and flicker noise is 39% of the output noise at 100 MHz.
+     - beyond the single NF row
+     - Open for the landed core. With M1 at 36 um the cascoded circuit gave 5.15 dB at 100 MHz at tt on the schematic and 5.52 dB extracted.
+     - not yet covered on the landed core
+   * - The cascode stack does not fit at the lowest D1, and a VC1 of a slice VGS plus 0.25 V leaves out Mc's body effect.
+     - blocks test_stage1, thins s21_500m and nf_1g at ff_hot
+     - VC1 from a diode at Mc's current density over a res_high_po, so body effect is built in. On the schematic M1 and Mc keep at least 0.115 V over VDSAT at the five corners. At ss, 1.62 V, 85 C with low passives Mc keeps only 0.05 V.
+     - mc1_headroom and m1_headroom of the cascoded circuit (not landed)
+   * - A plain diode reference beside cascoded slices runs the stage 18% to 32% below twenty reference currents.
+     - blocks s21_500m and nf_1g at ff_hot
+     - The reference slice has its own Mc and its diode is taken from Mc's drain. ID1 over twenty reference currents was 0.98 to 1.03 on the schematic.
+     - op_id1_ref_ratio of the cascoded circuit (not landed)
+   * - VC1 is not an AC ground without decoupling.
+     - blocks bw_3db
+     - 11 pF of MIM from VC1 to VSS in stage 1.
+     - bw_3db of the cascoded circuit (not landed)
+   * - The replica budget closes against 12% only at 0.12 per volt of slice drain sensitivity.
+     - misses the plan's own target
+     - The cascoded slice's gds/ID seen from D1 was 0.037 to 0.095 per volt on the schematic, and the stage 1 replica error 6.6% at most over 30 seeds.
+     - test rows of the cascoded circuit (not landed)
+   * - No VC1 gives both M1 and Mc 0.1 V of headroom at ss, 1.62 V, 85 C with low passives, where D1 is 0.46 to 0.48 V.
+     - thins a margin at a crossing
+     - Open. Listed with the crossing if it remains once a cascode lands.
+     - make crossings
+   * - At ff_hot mismatch moves D1 by 31 mV (one sigma), and 6 of 30 seeds put Mc under 0.1 V over VDSAT.
+     - thins a margin at ff_hot
+     - Open. The headroom is to be budgeted against the nominal less two sigma of D1.
+     - mc1_headroom over 30 seeds (not built)
+   * - At ss_cold 7 of 30 seeds put M1 under 0.1 V over VDSAT, mostly from the VT mismatch of the 6/0.15 um VC1 diode.
+     - thins a margin
+     - Open. A larger diode at Mc's current density.
+     - m1_headroom over 30 seeds (not built)
+   * - M1's L of 0.18 um sits on a bin edge of the kit's models, and the two bins disagree at ff and ss (gds 35% apart at ff_hot).
+     - degrades coverage
+     - Open. Move M1 off the edge (0.17 or 0.19 um) and re-centre, or print the selected bin in both netlists.
+     - not yet covered
+   * - 11 pF on VC1 leaves 2.3% of the D1 swing on the Mc gates and costs 0.3 dB of D1 load at 1 GHz at ff_hot.
+     - thins the S21 target
+     - Open. More MIM along the Mc row with short gate straps.
+     - s21_500m of the cascoded circuit (not landed)

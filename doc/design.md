@@ -7,7 +7,7 @@ Stage 1 runs 7.5 mA and stage 2 4.5 mA from the bias, in 20 slices each (375 and
 - RD is 127.5 ohm, which puts D1 at 0.87 V at tt, 33 mV under the 0.9 V that the specification sets for each drain at typical. The drain offset of the stage 1 replica then splits between ss_hot, where D1 falls to 0.63 V, and ff_cold, where it rises to 1.06 V (see Test mode). With D1 at 0.897 V (RD 121 ohm) the stage 1 replica error reached 15.4% at ff_cold (`doc/failures.md`).
 - RL is 197 ohm, which puts RFOUT near 0.9 V at tt. RF2 carries almost no DC current, because its ends sit within 30 mV of each other.
 - RFIN has no DC path but RF1, so it sits at the level of S2 (54 mV at tt).
-- The bias is a beta multiplier (25 uA at tt) whose NMOS devices run at the current density and length of the stage slices, so the slices' gm tracks 1/R of its res_high_po resistor. Its core devices are 8/1.33 um, large enough that mismatch spreads the stage currents by about 2% (one sigma). A PMOS mirror of 16/2 um units gives 30 units (375 uA) to the stage 1 reference and 18 units (225 uA) to stage 2.
+- The bias is a beta multiplier (25 uA at tt) whose NMOS devices are 8/1.33 um, far longer than the 0.18 um stage slices and at another current density. It holds the gm of its own devices to 1/R of its res_high_po resistor, and the short slices follow only partly: on the schematic at tt a stage 1 slice's gm falls from 4.52 to 4.05 mS from -40 to 85 C while its current rises from 331 to 404 uA (one probe slice, from the review of the drawn core). The core devices are large enough that mismatch spreads the stage currents by about 2% (one sigma). A PMOS mirror of 16/2 um units gives 30 units (375 uA) to the stage 1 reference and 18 units (225 uA) to stage 2.
 
 The operating point over the corners is printed by the power bench (`op_*` figures). Extracted rows are from `make signoff` on commit 5ccdc9f (the core extracted with wire resistance and capacitance, bias and testmux as schematics). Schematic rows are from `make schematic` on the same commit.
 

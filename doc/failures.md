@@ -31,6 +31,7 @@ A single multi-finger device for the K = 8 side of the beta multiplier did not s
 - `meas ... when` on the vectors of an `sp` analysis crashes ngspice 45 (segmentation fault). The band edge is found by the sparam script instead.
 - ngspice in `ngbehavior=hsa`, which the sign-off tool sets, gave S21 0.9 dB lower than the default mode on the same netlist. Every design run is made in that mode.
 - In that mode vector names keep their case, so the benches write lower-case node names for the figures' vectors.
+- An nfet_01v8 whose width is passed as a parameter expression (w={W} with W = 30) runs 9% less current at ff_hot and 4% less at ss_hot than the same device with w=30 written out, and the same at tt (one operating point each, 30/0.18 um at VGS 0.8 V). A sweep of M1's width through a parameter gave 0.6 dB more S21 at ff_hot than the same width written out. Every cell and bench writes device sizes out, as the extraction does, and sweeps substitute the numbers into the text.
 
 ## Match lost to the poly contact resistance
 
@@ -117,3 +118,25 @@ About 16% of the output noise at ss_hot comes from the wire resistance of the ex
 ## Compression run stopped at a source breakpoint
 
 At the crossing ss, 1.98 V, -40 C with high resistors (`make crossings`), the compression run on the extracted core stopped at 160 ns, its stop time and the last breakpoint of the stepped source, with "timestep too small" on an S2 node, so P1dB was not measured. Moving the stop to 161 ns mended that corner, but then ss_hot stopped the same way at 80 ns, another breakpoint. Gear integration stopped at 100 ns at the crossing. The envelope is now a pwl() inside the B source, which sets no breakpoints, and every corner runs through. Against the runs that finished before, P1dB moved by 0.001 dB at ss_hot.
+
+## Cascode as wide as the plan's three times M1
+
+With Mc at 72/0.15 um (three times the 24 um M1 of the drawn core), the cascoded schematic lost a quarter of its bandwidth, because every Mc drain strip and Mc's gate-drain overlap sit on D1. On the schematic with every other size fixed, Mc at 36, 48, 72 and 96 um gave 2.92, 2.63, 2.20 and 1.90 GHz at tt and 2.31, 2.05, 1.69 and 1.45 GHz at ss_hot, with S11 at ss_hot going from -8.07 to -5.73 dB. Mc is 36/0.15 um, which still leaves its VDS - VDSAT at 0.115 V at ff_hot. The runs were `signoff sim` runs of the sparam bench on copies of the cells outside the repository.
+
+## VC1 from a device in triode
+
+The first cascode bias stacked a diode-connected Mc copy on an nfet whose gate sat on VC1, so that the lower device ran in triode and set M1's drain. M1's drain then followed the triode resistance, which rises hot while the constant-gm current also rises: it sat at 0.15 V at ss_cold and 0.30 V at ff_hot, and M1's VDS - VDSAT was 0.054 V at ss_cold. A res_high_po under the diode instead gives a drop of the bias current times a resistor of the beta multiplier's kind, which follows the slices' overdrive. M1's drain now spans 0.20 to 0.29 V over the five corners and both margins stay above 0.11 V on the schematic. A stacked copy whose lower device has its gate on VB1, as first planned, has no defined drain voltage: at its share of the current it either drops into triode or lets its drain run up.
+
+## Longer stage 1 slices against NF
+
+With the cascode, M1's length no longer sets the replica error, so longer slices were tried for their lower flicker noise. At L = 0.25 um (30 and 36 um wide) NF at 1 GHz rose by 0.5 to 0.6 dB at every corner on the schematic (5.30 to 5.38 dB at ss_hot and ff_hot), and NF at 100 MHz rose too. At 0.22 um it rose by 0.3 dB. M1 stays at 0.18 um and was widened from 24 to 36 um instead, which lowered NF by 0.1 dB at 1 GHz and 0.15 dB at 100 MHz and cost 3% of bandwidth.
+
+## Input match with the cascode
+
+The cascode removes M1's gate-drain Miller capacitance from the input. In the drawn core that capacitance pulled the real part of Zin down as the frequency rose (86 to 65 ohm from 50 MHz to 1.5 GHz at ss_hot on the schematic). Without it the real part follows the global loop gain, which falls with the D1 pole, so Zin rose from 72 to 95 ohm over the band at ss_hot and S11 there came to -8.1 dB on the schematic, against -9.7 dB before. In the cascoded circuit, stage 2's source resistors went from 11.4 to 13 ohm (more global loop gain, which also gave back bandwidth) before it was drawn.
+
+## Cascoded core drawn into today's floorplan
+
+The cascoded stage 1 (M1 36/0.18 um, Mc 36/0.15 um on VC1, 11 pF of MIM on VC1, RS2 13 ohm, RL 200 ohm, RD 124 ohm) was drawn into the present core and passed DRC and LVS (`signoff run signoff/core.toml`, SIGNOFF PASS core, its layout fault caught). On its extraction, single-corner `signoff sim` runs of the sparam and noise benches gave S11 -6.09 dB at ss_hot, -6.74 dB at ss_cold and -8.13 dB at tt, against -8.32 dB at ss_hot for the landed core, so the circuit was not landed. S21 was 11.84 dB at ff_hot (10.16 dB for the landed core), and NF 5.39 dB at ss_hot and 5.52 dB at ff_hot.
+
+Without M1's gate-drain Miller capacitance the real part of the input impedance follows the global loop gain, which falls with the D1 pole. At ss_hot the parallel input resistance rose from 76 ohm at 50 MHz to 129 ohm at 1.5 GHz on the extraction. Runs on edited copies of the extracted netlist at ss_hot showed that no single group of wires holds the loss (shorting each group in turn moved S11 by at most 0.6 dB, all wires together by 1.5 dB). The circuit's own knobs trade S11 against NF at about 0.15 dB of NF for each dB of S11. RF1 down to 17 um reached S11 -8.03 dB with NF 5.68 dB, and a 150 fF capacitor from D1 to G1, which puts a Miller term back, reached S11 -8.45 dB with NF 5.74 dB and S21 11.95 dB. Wire resistance carries 14.8% of the output noise at ss_hot (the VSS return 5.9%, the G1 network 4.0%), so the cascode needs the shorter returns and gate network of a compact core before it can meet S11 and NF together.
