@@ -140,3 +140,5 @@ The cascode removes M1's gate-drain Miller capacitance from the input. In the dr
 The cascoded stage 1 (M1 36/0.18 um, Mc 36/0.15 um on VC1, 11 pF of MIM on VC1, RS2 13 ohm, RL 200 ohm, RD 124 ohm) was drawn into the present core and passed DRC and LVS (`signoff run signoff/core.toml`, SIGNOFF PASS core, its layout fault caught). On its extraction, single-corner `signoff sim` runs of the sparam and noise benches gave S11 -6.09 dB at ss_hot, -6.74 dB at ss_cold and -8.13 dB at tt, against -8.32 dB at ss_hot for the landed core, so the circuit was not landed. S21 was 11.84 dB at ff_hot (10.16 dB for the landed core), and NF 5.39 dB at ss_hot and 5.52 dB at ff_hot.
 
 Without M1's gate-drain Miller capacitance the real part of the input impedance follows the global loop gain, which falls with the D1 pole. At ss_hot the parallel input resistance rose from 76 ohm at 50 MHz to 129 ohm at 1.5 GHz on the extraction. Runs on edited copies of the extracted netlist at ss_hot showed that no single group of wires holds the loss (shorting each group in turn moved S11 by at most 0.6 dB, all wires together by 1.5 dB). The circuit's own knobs trade S11 against NF at about 0.15 dB of NF for each dB of S11. RF1 down to 17 um reached S11 -8.03 dB with NF 5.68 dB, and a 150 fF capacitor from D1 to G1, which puts a Miller term back, reached S11 -8.45 dB with NF 5.74 dB and S21 11.95 dB. Wire resistance carries 14.8% of the output noise at ss_hot (the VSS return 5.9%, the G1 network 4.0%), so the cascode needs the shorter returns and gate network of a compact core before it can meet S11 and NF together.
+
+The same edited netlists give an estimate for a compact core. With the wires of the VSS return and the G1 network shorted (an optimistic stand-in, since it also removes the slice resistors' VSS contacts), NF at ss_hot fell to 4.93 dB but S11 stayed at -6.05 dB, and with the 100 fF Miller capacitor added S11 reached only -7.02 dB with NF 5.11 dB. The input match of the cascoded amplifier therefore needs more global loop gain at 1.5 GHz, or another input network, and not only a shorter layout.
