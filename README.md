@@ -51,31 +51,31 @@ Three groups of core pins are drawn side by side and joined by the level above: 
 
 ## Results
 
-Every locked transistor row is met on the extracted core at the first four locked corners. The locked limits have since gained a fifth corner, ff_hot (ff, 1.62 V, 85 C, low resistors and capacitors), where this core misses S21 (10.16 dB), the power-up gain (10.10 dB), NF (5.60 dB) and the stage 1 replica error (28.2%), each listed in `signoff/pending` with its figure (`signoff sim signoff/neeband.toml BENCH --corner ff_hot` on the extracted core). The tables below cover the first four corners. The extracted columns come from `make signoff` on commit c4c28d5 (2026-12-23), whose figures agree within 0.1% with those of the same run on commit 5ccdc9f, before the power and start-up decks dropped KLU: the core extracted by Magic with wire resistance and capacitance, bias and testmux as schematics. The schematic columns come from `make schematic` on commit 5ccdc9f, which runs every bench at the same corners on the schematic netlists, so the cost of the layout can be read across. The worst corner is the corner of the worst extracted value, and test-mode figures are the worst of 30 mismatch samples at each corner.
+Every locked transistor row is met on the extracted core at the first four locked corners. The locked limits have since gained a fifth corner, ff_hot (ff, 1.62 V, 85 C, low resistors and capacitors), where this core misses S21 (10.16 dB), the power-up gain (10.10 dB), NF (5.60 dB) and the stage 1 replica error (28.2%), each listed in `signoff/pending` with its figure (`signoff sim signoff/neeband.toml BENCH --corner ff_hot` on the extracted core). The ff_hot column of the table below comes from the `.ci/run` on a clean clone of commit d5a52b8 (the same extracted core, 30 mismatch samples on the test rows); the other columns are from the runs named next. The extracted columns come from `make signoff` on commit c4c28d5 (2026-12-23), whose figures agree within 0.1% with those of the same run on commit 5ccdc9f, before the power and start-up decks dropped KLU: the core extracted by Magic with wire resistance and capacitance, bias and testmux as schematics. The schematic columns come from `make schematic` on commit 5ccdc9f, which runs every bench at the same corners on the schematic netlists, so the cost of the layout can be read across. The worst corner is the corner of the worst extracted value, and test-mode figures are the worst of 30 mismatch samples at each corner.
 
-| row | limit | tt, extracted | worst, extracted | worst corner | tt, schematic | worst, schematic | status |
-|---|---|---|---|---|---|---|---|
-| S21 at 500 MHz | at least 11 dB | 11.95 dB | 11.92 dB | ss_cold | 12.84 dB | 12.77 dB | met |
-| -3 dB bandwidth | at least 1.5 GHz | 2.14 GHz | 1.85 GHz | ss_hot | 3.00 GHz | 2.56 GHz | met |
-| largest S11, 50 MHz to 1.5 GHz | at most -8 dB | -9.67 dB | -8.32 dB | ss_hot | -11.31 dB | -9.73 dB | met |
-| largest S22, 50 MHz to 1.5 GHz | at most -8 dB | -10.86 dB | -8.65 dB | ss_hot | -12.06 dB | -9.37 dB | met |
-| smallest Rollett K, 1 MHz to 10 GHz | above 1 | 6.93 | 6.51 | ss_hot | 6.39 | 5.94 | met |
-| NF at 1 GHz | at most 5.5 dB | 4.69 dB | 5.44 dB | ss_hot | 4.13 dB | 4.83 dB | met |
-| input P1dB at 1 GHz | at least -22 dBm | -16.4 dBm | -19.3 dBm | ss_cold | -17.3 dBm | -20.4 dBm | met |
-| test mode, stage 1 replica error | at most 15% | 6.5% | 14.2% | ff_cold | 7.3% | 15.2% (ss_hot) | met |
-| test mode, stage 2 replica error | at most 15% | 4.6% | 10.3% | ff_cold | 4.8% | 8.9% | met |
-| power in normal mode | at most 24 mW at tt | 22.5 mW | | tt only | 22.6 mW | | met |
-| power-up from 0 V, gain of a 500 MHz tone | at least 11 dB | 11.88 dB | 11.85 dB | ss_cold | 12.78 dB | 12.71 dB | met |
-| phase margin, global and RF2 loops | at least 45 deg | 180 deg | 180 deg | all | 180 deg | 180 deg | met (loop gain peaks at -5.8 dB, ff_cold) |
-| bias after start-up over operating point | 0.95 to 1.05 | 1.000 | 1.000 | all | 1.000 | 1.000 | met |
-| start-up current left | at most 1% | 0.12% | 0.28% | ff_cold | 0.12% | 0.28% | met |
-| model S21 against transistors at 1 GHz | at most 0.5 dB | 0.021 dB | 0.035 dB | ss_hot | | | met, model against extracted |
-| IIP3 of the model at 1 GHz (stretch) | at least -10 dBm | -6.4 dBm | -9.4 dBm | ss_cold | | | met, model |
-| logic bench failures | 0 | 0 | | | | | met, Icarus |
-| outputs unknown or not in normal mode after reset, pins undriven | 0 | 0 | | | | | met, Icarus |
-| flow: worst setup or hold slack, slow corner, 5% derate | at least 0 ns | 0.896 ns | | | | | met, routed test_ctrl |
-| flow: worst setup or hold slack, fast corner, 5% derate | at least 0 ns | 0.316 ns | | | | | met, routed test_ctrl |
-| flow: routed DRC and antenna violations | 0 | 0 | | | | | met, routed test_ctrl |
+| row | limit | tt, extracted | worst of four, extracted | worst corner | ff_hot, extracted | tt, schematic | worst of four, schematic | status |
+|---|---|---|---|---|---|---|---|---|
+| S21 at 500 MHz | at least 11 dB | 11.95 dB | 11.92 dB | ss_cold | **10.16 dB** | 12.84 dB | 12.77 dB | met at four corners, missed at ff_hot and listed in `signoff/pending` |
+| -3 dB bandwidth | at least 1.5 GHz | 2.14 GHz | 1.85 GHz | ss_hot | 2.40 GHz | 3.00 GHz | 2.56 GHz | met |
+| largest S11, 50 MHz to 1.5 GHz | at most -8 dB | -9.67 dB | -8.32 dB | ss_hot | -9.05 dB | -11.31 dB | -9.73 dB | met |
+| largest S22, 50 MHz to 1.5 GHz | at most -8 dB | -10.86 dB | -8.65 dB | ss_hot | -12.17 dB | -12.06 dB | -9.37 dB | met |
+| smallest Rollett K, 1 MHz to 10 GHz | above 1 | 6.93 | 6.51 | ss_hot | 8.51 | 6.39 | 5.94 | met |
+| NF at 1 GHz | at most 5.5 dB | 4.69 dB | 5.44 dB | ss_hot | **5.60 dB** | 4.13 dB | 4.83 dB | met at four corners, missed at ff_hot and listed in `signoff/pending` |
+| input P1dB at 1 GHz | at least -22 dBm | -16.4 dBm | -19.3 dBm | ss_cold | -13.7 dBm | -17.3 dBm | -20.4 dBm | met |
+| test mode, stage 1 replica error | at most 15% | 6.5% | 14.2% | ff_cold | **28.2%** | 7.3% | 15.2% (ss_hot) | met at four corners, missed at ff_hot and listed in `signoff/pending` |
+| test mode, stage 2 replica error | at most 15% | 4.6% | 10.3% | ff_cold | 11.2% | 4.8% | 8.9% | met |
+| power in normal mode | at most 24 mW at tt | 22.5 mW | | tt only | | 22.6 mW | | met |
+| power-up from 0 V, gain of a 500 MHz tone | at least 11 dB | 11.88 dB | 11.85 dB | ss_cold | **10.10 dB** | 12.78 dB | 12.71 dB | met at four corners, missed at ff_hot and listed in `signoff/pending` |
+| phase margin, global and RF2 loops | at least 45 deg | 180 deg | 180 deg | all | 180 deg | 180 deg | 180 deg | met (loop gain peaks at -5.8 dB, ff_cold) |
+| bias after start-up over operating point | 0.95 to 1.05 | 1.000 | 1.000 | all | 1.000 | 1.000 | 1.000 | met |
+| start-up current left | at most 1% | 0.12% | 0.28% | ff_cold | 0.029% | 0.12% | 0.28% | met |
+| model S21 against transistors at 1 GHz | at most 0.5 dB | 0.021 dB | 0.035 dB | ss_hot | 0.018 dB | | | met, model against extracted |
+| IIP3 of the model at 1 GHz (stretch) | at least -10 dBm | -6.4 dBm | -9.4 dBm | ss_cold | -4.2 dBm | | | met, model |
+| logic bench failures | 0 | 0 | | | | | | met, Icarus |
+| outputs unknown or not in normal mode after reset, pins undriven | 0 | 0 | | | | | | met, Icarus |
+| flow: worst setup or hold slack, slow corner, 5% derate | at least 0 ns | 0.896 ns | | | | | | met, routed test_ctrl |
+| flow: worst setup or hold slack, fast corner, 5% derate | at least 0 ns | 0.316 ns | | | | | | met, routed test_ctrl |
+| flow: routed DRC and antenna violations | 0 | 0 | | | | | | met, routed test_ctrl |
 
 The model rows come from the model bench of `make signoff` on commit c4c28d5, which simulates the transistors at each corner, fits the Verilog-A model to them and runs it. The logic and flow rows have no corner. They come from the same run (the flow with its own slow and fast Liberty corners), and agree with the `signoff sim` runs made when the test logic was added. The datasheet, `doc/datasheet.md`, gives every figure over the four corners with its source, and `doc/model_records.md` the longer records on the model.
 
