@@ -2,7 +2,7 @@ VENV   := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup layout layout-plot sparam pytest signoff test crossings schematic datasheet touchstone decode model-records wiring lock clean
+.PHONY: setup layout layout-plot sparam pytest signoff test crossings schematic datasheet touchstone decode model-records wiring kit-bins lock clean
 
 # PYTHON ENVIRONMENT
 $(VENV)/.done: requirements.txt
@@ -139,6 +139,17 @@ model-records: setup layout
 wiring: setup layout
 	signoff extract signoff/core.toml core
 	$(PYTHON) -m analysis.wiring build/extracted/core.spice
+
+# MODEL BINS OF THE KIT, OUTSIDE CI
+# gm and gds of 27 single devices across the L bin edges at the locked
+# corners, for doc/kit_bins.md.
+kit-bins: setup
+	for corner in $(LOCKED_CORNERS); do \
+	    signoff sim sweeps/kit_bins.toml kit_bins --corner $$corner --samples 0 \
+	        --out build/kit/$$corner > build/kit_$$corner.log 2>&1 || exit 1; \
+	    test `grep -c '^g[a-z]*_x[a-z0-9]*_us = ' build/kit/$$corner/spec/kit_bins/$$corner/run.log` -eq 54 \
+	        || { cat build/kit_$$corner.log; exit 1; }; \
+	done
 
 # LOCKED LIMITS, COPIED FROM THE SHARED LOCK (NOT USED BY CI)
 lock:
