@@ -66,11 +66,22 @@ def sanitise(name):
     return re.sub(r"[^a-z0-9_]", "_", name.lower())
 
 
-def noise_figures(frequency, input_density, output_density, devices, rs, load):
+def spot_name(frequency):
+    for unit, scale in (("g", 1e9), ("m", 1e6), ("k", 1e3)):
+        if frequency >= scale:
+            return f"nf_{frequency / scale:g}{unit}_db".replace(".", "p")
+    return f"nf_{frequency:g}_db".replace(".", "p")
+
+
+def noise_figures(frequency, input_density, output_density, devices, rs, load, also=()):
     output_power = power_at(frequency, output_density)
     if output_power <= 0:
         raise MeasurementError("output noise is zero")
     figures = {"nf_1g_db": noise_figure_db(np.sqrt(power_at(frequency, input_density)), rs)}
+    for spot in also:
+        figures[spot_name(spot)] = noise_figure_db(
+            np.sqrt(power_at(frequency, input_density, at=spot)), rs
+        )
 
     # SHARES BY INSTANCE
     shares = {}
@@ -98,6 +109,8 @@ def measure(argv):
     parser = argparse.ArgumentParser(prog="analysis.noise")
     parser.add_argument("--rs", type=float, default=50.0)
     parser.add_argument("--load", default="rload")
+    parser.add_argument("--also", type=float, action="append", default=[],
+                        help="another spot frequency in Hz, printed as its own noise figure")
     args = parser.parse_args(argv)
 
     table = read_wrdata(signoff_file("noise.txt"), scale="frequency")
@@ -109,6 +122,7 @@ def measure(argv):
         device_totals(table),
         args.rs,
         args.load,
+        args.also,
     )
 
 

@@ -1,4 +1,4 @@
-neeband noise figure at 1 GHz
+neeband noise figure at 100 MHz and 1 GHz
 .include top/neeband.spice
 
 * SUPPLY AND CONTROL PINS
@@ -23,7 +23,7 @@ rload P2 0 50 noisy=0
 
 .control
 set num_threads=1
-noise v(P2) vin lin 1 1e9 1e9 1
+noise v(P2) vin dec 1 1e8 1e9 1
 setplot noise1
 set wr_singlescale
 set wr_vecnames

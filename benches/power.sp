@@ -23,15 +23,16 @@ cblock_in P1 RFIN 100p
 cblock_out RFOUT P2 100p
 rload P2 0 50
 
-* HEADROOM PROBES
-* One kit device of each slice size is driven at the terminal voltages of a
-* slice of its stage once the run has settled, and gives VDSAT. The extracted
-* core renumbers its devices, so its own VDSAT cannot be read. Stage 1's source
-* voltage is read on the reference slice, which carries the current of each
-* stage slice, since the twenty stage slices' source nets have no names once
-* extracted.
-xprobe1 pd1 pg1 ps1 0 sky130_fd_pr__nfet_01v8 w=24 l=0.2 nf=8 ad=3.48 as=4.35 pd=2.32 ps=8.9
-xprobe2 pd2 pg2 ps2 0 sky130_fd_pr__nfet_01v8 w=20 l=0.2 nf=10 ad=2.9 as=3.48 pd=2.9 ps=7.48
+* SLICE PROBES
+* One slice device of each stage, from the cells' own subcircuits, is driven
+* at the terminal voltages of a slice of its stage once the run has settled,
+* and gives VDSAT, gm and gds. The extracted core renumbers its devices, so
+* its own cannot be read. Stage 1's source voltage is read on the reference
+* slice, which carries the current of each stage slice, since the twenty stage
+* slices' source nets have no names once extracted.
+.include ../cells/slices.spice
+xprobe1 pd1 pg1 ps1 0 stage1_fet
+xprobe2 pd2 pg2 ps2 0 stage2_fet
 vpd1 pd1 0 0
 vpg1 pg1 0 0
 vps1 ps1 0 0
@@ -81,9 +82,21 @@ alter vpd2 dc = $vd2
 alter vpg2 dc = $vg2
 alter vps2 dc = $vs2
 op
-let m1_margin = $vd1 - $vs1 - @m.xprobe1.msky130_fd_pr__nfet_01v8[vdsat]
-let m2_margin = $vd2 - $vs2 - @m.xprobe2.msky130_fd_pr__nfet_01v8[vdsat]
+let m1_margin = $vd1 - $vs1 - @m.xprobe1.xm.msky130_fd_pr__nfet_01v8[vdsat]
+let m2_margin = $vd2 - $vs2 - @m.xprobe2.xm.msky130_fd_pr__nfet_01v8[vdsat]
 echo "op_m1_vds_margin_v = $&m1_margin"
 echo "op_m2_vds_margin_v = $&m2_margin"
+
+* SMALL-SIGNAL FIGURES OF ONE SLICE
+let gm1 = 1e3 * @m.xprobe1.xm.msky130_fd_pr__nfet_01v8[gm]
+let gds1 = 1e3 * @m.xprobe1.xm.msky130_fd_pr__nfet_01v8[gds]
+let gds_id1 = @m.xprobe1.xm.msky130_fd_pr__nfet_01v8[gds] / @m.xprobe1.xm.msky130_fd_pr__nfet_01v8[id]
+let gm2 = 1e3 * @m.xprobe2.xm.msky130_fd_pr__nfet_01v8[gm]
+let gds2 = 1e3 * @m.xprobe2.xm.msky130_fd_pr__nfet_01v8[gds]
+echo "op_gm1_ms = $&gm1"
+echo "op_gds1_ms = $&gds1"
+echo "op_gds_id1_per_v = $&gds_id1"
+echo "op_gm2_ms = $&gm2"
+echo "op_gds2_ms = $&gds2"
 .endc
 .end

@@ -2,9 +2,10 @@
 * The twenty stage slices share S2, which also carries CS2 and the global
 * feedback. The reference and replica slices each have a source node of their own.
 * Every res_generic_po carries its end resistance in r, as in stage1.
+.include slices.spice
+
 .subckt stage2_unit d g s VSS
-xm d g s VSS sky130_fd_pr__nfet_01v8 w=20 l=0.2 nf=10
-+ ad=2.9 as=3.48 pd=2.9 ps=7.48                    ; 225 uA, short L keeps gm2 up and the load on D1 light
+xm d g s VSS stage2_fet
 xr s VSS sky130_fd_pr__res_generic_po w=4 l=15.22
 + r={2*rcp1/10+sw_rp1/3.93}                       ; 228 ohm with its ends, RS2 = 11.4 ohm over 20 slices
 .ends stage2_unit

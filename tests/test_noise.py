@@ -144,3 +144,35 @@ def test_main_fails_on_missing_or_garbled_input(tmp_path, monkeypatch, capsys):
     (tmp_path / "noise.txt").write_text(text)
     assert noise.main([]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_spot_names():
+    assert noise.spot_name(1e8) == "nf_100m_db"
+    assert noise.spot_name(1e9) == "nf_1g_db"
+    assert noise.spot_name(2.5e9) == "nf_2p5g_db"
+    assert noise.spot_name(5e7) == "nf_50m_db"
+
+
+@pytest.mark.parametrize("low, high", [(2.0, 1.0), (1.0, 2.0)])
+def test_second_spot_in_both_orders(low, high):
+    # input-referred noise powers of low and high times the source's at 100 MHz and 1 GHz
+    frequency = np.array([1e8, 1e9])
+    input_density = SOURCE_NOISE * np.sqrt(np.array([low, high]))
+    flat = np.array([1e-9, 1e-9])
+    figures = noise.noise_figures(
+        frequency, input_density, flat, {"rload": flat}, 50, "rload", also=[1e8]
+    )
+    assert figures["nf_100m_db"] == pytest.approx(10 * np.log10(1 + low))
+    assert figures["nf_1g_db"] == pytest.approx(10 * np.log10(1 + high))
+
+
+def test_second_spot_outside_the_sweep_fails():
+    with pytest.raises(MeasurementError, match="misses"):
+        noise.noise_figures(*synthetic({"rload": 100.0}), 50, "rload", also=[1e8])
+
+
+def test_second_spot_from_the_command_line(tmp_path, monkeypatch, capsys):
+    shutil.copy(CASES / "noise_amplifier.txt", tmp_path / "noise.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert noise.main(["--also", "1e8"]) == 1
+    assert "misses" in capsys.readouterr().err
