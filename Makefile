@@ -2,7 +2,7 @@ VENV   := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup layout layout-plot sparam pytest signoff test crossings schematic datasheet touchstone decode model-records wiring kit-bins lock clean
+.PHONY: setup layout layout-plot sparam pytest signoff test crossings schematic datasheet touchstone decode model-records wiring kit-bins gm-temperature lock clean
 
 # PYTHON ENVIRONMENT
 $(VENV)/.done: requirements.txt
@@ -83,9 +83,9 @@ schematic: setup
 	! grep -h 'not measured\|schematic run failed' build/schematic/*.log
 
 # DATASHEET, OUTSIDE CI
-# Tables and curves from the last make signoff, with noise sweeps of its own.
-# The datasheet names the commit of the working tree, so run make signoff on
-# that commit first.
+# Tables and curves from the last make signoff, make schematic and make
+# gm-temperature, with noise sweeps of its own. The datasheet names the commit
+# of the working tree, so run those three on that commit first.
 SIGNOFF_SPEC := build/signoff/neeband/spec
 DATASHEET_RUN = `make signoff` on commit $(shell git describe --always --dirty)
 
@@ -96,7 +96,9 @@ datasheet: setup layout
 	        --out build/datasheet/noise_$$corner > build/datasheet_noise_$$corner.log 2>&1 & \
 	done; wait
 	$(PYTHON) -m analysis.plot_datasheet $(SIGNOFF_SPEC) build/datasheet doc
-	$(PYTHON) -m analysis.datasheet $(SIGNOFF_SPEC) doc/datasheet.in.md doc/datasheet.md --run '$(DATASHEET_RUN)'
+	$(PYTHON) -m analysis.datasheet $(SIGNOFF_SPEC) doc/datasheet.in.md doc/datasheet.md --run '$(DATASHEET_RUN)' \
+	    --schematic build/schematic '`make schematic` on commit $(shell git describe --always --dirty)' \
+	    --temperature $(GM_TEMPERATURE)/spec '`make gm-temperature` on commit $(shell git describe --always --dirty)'
 
 # TOUCHSTONE FILES FOR A RECEIVER BUDGET, OUTSIDE CI
 touchstone: setup layout
@@ -139,6 +141,17 @@ model-records: setup layout
 wiring: setup layout
 	signoff extract signoff/core.toml core
 	$(PYTHON) -m analysis.wiring build/extracted/core.spice
+
+# GM AGAINST TEMPERATURE AT TT, OUTSIDE CI
+# The power bench at -40, 27 and 85 C on the extracted core; the datasheet
+# reads its slice probes (op_gm1_ms and the like) from build/gm_temperature.
+GM_TEMPERATURE := build/gm_temperature
+
+gm-temperature: setup layout
+	signoff sim signoff/neeband.toml power --corner tt --samples 0 --at temp=-40,27,85 \
+	    --out $(GM_TEMPERATURE) > build/gm_temperature.log 2>&1
+	! grep 'not measured' build/gm_temperature.log
+	grep -o 'power tt temp=[-0-9.]*\|op_gm[12]_ms=[0-9.]*\|op_gds[12]_ms=[0-9.]*' build/gm_temperature.log
 
 # MODEL BINS OF THE KIT, OUTSIDE CI
 # gm and gds of 27 single devices across the L bin edges at the locked

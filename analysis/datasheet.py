@@ -6,7 +6,8 @@ from pathlib import Path
 
 from .report import MeasurementError
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+TEMPERATURES = (-40, 27, 85)
 SAMPLES = 30
 FIGURE_LINE = re.compile(r"\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*")
 NUMBER = re.compile(r"[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?")
@@ -20,6 +21,7 @@ CORNER_ROWS = (
     ("sparam", "s22_max_db", "largest S22, 50 MHz to 1.5 GHz", "dB", 2),
     ("sparam", "k_min", "smallest Rollett K, 1 MHz to 10 GHz", "", 2),
     ("noise", "nf_1g_db", "NF at 1 GHz", "dB", 2),
+    ("noise", "nf_100m_db", "NF at 100 MHz", "dB", 2),
     ("compression", "ip1db_dbm", "input P1dB at 1 GHz", "dBm", 1),
     ("model", "iip3_dbm", "IIP3 at 1 GHz, two tones", "dBm", 1),
     ("model", "s21_err_db", "model S21 against the transistors' at 1 GHz", "dB", 3),
@@ -27,6 +29,28 @@ CORNER_ROWS = (
     ("func", "gain_db", "gain of a 500 MHz tone after power-up from 0 V", "dB", 2),
     ("startup", "iref_ratio", "bias after start-up over operating point", "", 3),
     ("startup", "leak_pct", "start-up current left", "%", 3),
+    ("power", "op_d1_v", "D1, stage 1 drain", "V", 3),
+    ("power", "op_d2_v", "RFOUT, stage 2 drain", "V", 3),
+    ("power", "op_id1_ma", "stage 1 current", "mA", 2),
+    ("power", "op_id2_ma", "stage 2 current", "mA", 2),
+    ("power", "op_gm1_ms", "gm of one stage 1 slice", "mS", 2),
+    ("power", "op_gds1_ms", "gds of one stage 1 slice", "mS", 3),
+    ("power", "op_gm2_ms", "gm of one stage 2 slice", "mS", 2),
+    ("power", "op_gds2_ms", "gds of one stage 2 slice", "mS", 3),
+    ("power", "op_m1_vds_margin_v", "M1 VDS - VDSAT", "V", 2),
+    ("power", "op_m2_vds_margin_v", "M2 VDS - VDSAT", "V", 2),
+)
+
+# Benches that make schematic does not run
+SCHEMATIC_SKIPS = ("model",)
+
+# SLICE FIGURES AGAINST TEMPERATURE AT TT
+TEMPERATURE_ROWS = (
+    ("power", "op_gm1_ms", "gm of one stage 1 slice", "mS", 2),
+    ("power", "op_gm2_ms", "gm of one stage 2 slice", "mS", 2),
+    ("power", "op_id1_ma", "stage 1 current", "mA", 2),
+    ("power", "op_id2_ma", "stage 2 current", "mA", 2),
+    ("power", "op_d1_v", "D1, stage 1 drain", "V", 3),
 )
 
 # TEST-MODE FIGURES OVER THE MISMATCH SAMPLES
@@ -90,6 +114,37 @@ def corner_table(spec, rows=CORNER_ROWS, corners=CORNERS, sources=None):
     return lines
 
 
+def schematic_table(root, rows=CORNER_ROWS, corners=CORNERS):
+    """The same lines from the schematic runs of make schematic, which keep one
+    folder for each bench (ROOT/BENCH/spec/BENCH/CORNER). Benches that
+    make schematic does not run are left out."""
+    root = Path(root)
+    if not root.is_dir():
+        raise MeasurementError(f"{root}: no schematic runs")
+    lines = []
+    for row in rows:
+        if row[0] in SCHEMATIC_SKIPS:
+            continue
+        (line,) = corner_table(root / row[0] / "spec", rows=(row,), corners=corners)
+        line["from"] = "schematic"
+        lines.append(line)
+    return lines
+
+
+def temperature_table(spec, rows=TEMPERATURE_ROWS, corner="tt", temperatures=TEMPERATURES):
+    """Figures of one corner run at several temperatures (signoff sim --at temp=...)."""
+    lines = []
+    for bench, name, label, unit, decimals in rows:
+        values = [figure(spec, bench, name, f"{corner}_temp_{float(temperature)}") for temperature in temperatures]
+        change = 100 * (values[-1] - values[0]) / values[0]
+        lines.append({
+            "label": label, "unit": unit,
+            "values": [f"{value:.{decimals}f}" for value in values],
+            "change": f"{change:+.1f}",
+        })
+    return lines
+
+
 def sample_statistics(values):
     if len(values) < 2:
         raise MeasurementError("a spread needs two samples or more")
@@ -114,14 +169,20 @@ def test_table(spec, rows=TEST_ROWS, corners=CORNERS, samples=SAMPLES):
     return lines
 
 
-def markdown(corner_lines, test_lines, run_name, corners=CORNERS):
+def markdown(corner_lines, test_lines, run_name, corners=CORNERS, schematic=None, temperature=None):
     out = [
-        f"Figures over the four locked corners, from {run_name}.",
+        f"Figures over the {len(corners)} locked corners, extracted and model from {run_name}"
+        + (f", schematic from {schematic[1]}" if schematic else "") + ".",
         "",
         "| figure | unit | " + " | ".join(corners) + " | least | greatest | from |",
         "|---|---|" + "---|" * len(corners) + "---|---|---|",
     ]
-    for line in corner_lines:
+    lines = list(corner_lines)
+    if schematic:
+        # each schematic line right under its extracted one
+        by_label = {line["label"]: line for line in schematic[0]}
+        lines = [one for line in corner_lines for one in (line, by_label.get(line["label"])) if one]
+    for line in lines:
         out.append(
             f"| {line['label']} | {line['unit']} | " + " | ".join(line["values"])
             + f" | {line['least']} | {line['greatest']} | {line['from']} |"
@@ -138,13 +199,25 @@ def markdown(corner_lines, test_lines, run_name, corners=CORNERS):
         out.append(
             f"| {line['label']} | {line['corner']} | {line['mean']} | {line['deviation']} | {line['worst']} |"
         )
+    if temperature:
+        lines, name = temperature
+        out += [
+            "",
+            f"Slice figures against temperature at tt (1.8 V), extracted, from {name}.",
+            "",
+            "| figure | unit | " + " | ".join(f"{value} C" for value in TEMPERATURES) + " | change, -40 to 85 C (%) |",
+            "|---|---|" + "---|" * len(TEMPERATURES) + "---|",
+        ]
+        for line in lines:
+            out.append(f"| {line['label']} | {line['unit']} | " + " | ".join(line["values"]) + f" | {line['change']} |")
     return "\n".join(out) + "\n"
 
 
 MARKER = "<!-- tables -->"
 
 
-def write(template, spec, out, run_name):
+def write(template, spec, out, run_name, schematic=None, temperature=None):
+    """schematic and temperature are (folder, run name) pairs, or None."""
     template = Path(template)
     if not template.is_file():
         raise MeasurementError(f"{template}: missing")
@@ -152,7 +225,11 @@ def write(template, spec, out, run_name):
     if text.count(MARKER) != 1:
         raise MeasurementError(f"{template}: needs one {MARKER} line")
     sources = {"model": "model"}
-    tables = markdown(corner_table(spec, sources=sources), test_table(spec), run_name)
+    tables = markdown(
+        corner_table(spec, sources=sources), test_table(spec), run_name,
+        schematic=schematic and (schematic_table(schematic[0]), schematic[1]),
+        temperature=temperature and (temperature_table(temperature[0]), temperature[1]),
+    )
     banner = f"<!-- Generated by analysis/datasheet.py from {template.name} (make datasheet). Edit the template, not this file. -->\n\n"
     Path(out).write_text(banner + text.replace(MARKER, tables.rstrip("\n")))
 
@@ -163,9 +240,13 @@ def main(argv=None):
     parser.add_argument("template")
     parser.add_argument("out")
     parser.add_argument("--run", required=True, help="the run, as the datasheet names it")
+    parser.add_argument("--schematic", nargs=2, metavar=("FOLDER", "RUN"),
+                        help="the folder of make schematic and its run's name")
+    parser.add_argument("--temperature", nargs=2, metavar=("SPEC", "RUN"),
+                        help="the spec folder of make gm-temperature and its run's name")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     try:
-        write(args.template, args.spec, args.out, args.run)
+        write(args.template, args.spec, args.out, args.run, args.schematic, args.temperature)
     except MeasurementError as error:
         print(f"analysis.datasheet: {error}", file=sys.stderr)
         return 1

@@ -14,7 +14,7 @@ from .noise import noise_figure_db
 from .report import MeasurementError
 from .wrdata import read_wrdata
 
-COLOURS = dict(zip(CORNERS, ("black", "tab:blue", "tab:red", "tab:green")))
+COLOURS = dict(zip(CORNERS, ("black", "tab:blue", "tab:red", "tab:green", "tab:orange")))
 
 
 def existing(path):

@@ -114,6 +114,13 @@ def verdict_lines(path):
     return [line.strip() for line in path.read_text(errors="replace").splitlines() if line.startswith("row ")]
 
 
+def shown(folder):
+    """A folder as the report names it: from the project's root, so that no
+    path of the machine that made it is written."""
+    folder = Path(folder).resolve()
+    return str(folder.relative_to(ROOT)) if folder.is_relative_to(ROOT) else folder.name
+
+
 def write_report(path, run, bench_folder, parameters, figures, verdicts, table, intercept, spectrum,
                  failures):
     out = [
@@ -123,7 +130,7 @@ def write_report(path, run, bench_folder, parameters, figures, verdicts, table, 
         "",
         "The Verilog-A model of the amplifier was fitted at tt by the model bench and then run alone "
         f"in ngspice on records too long for the transistors. These records come from {run}, and the "
-        f"bench ran in `{bench_folder}`. Each input level is the power available from the 50-ohm "
+        f"bench ran in `{shown(bench_folder)}`. Each input level is the power available from the 50-ohm "
         "source in each tone, and the lower tone sits at 1 GHz.",
         "",
         "The model holds a pure cubic, so the records describe the amplifier only below compression.",

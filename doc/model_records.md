@@ -2,7 +2,7 @@
 
 # Records on the Verilog-A model
 
-The Verilog-A model of the amplifier was fitted at tt by the model bench and then run alone in ngspice on records too long for the transistors. These records come from `make model-records` on commit d8ab120, and the bench ran in `/work/main/build/model_records/bench/spec/model/tt`. Each input level is the power available from the 50-ohm source in each tone, and the lower tone sits at 1 GHz.
+The Verilog-A model of the amplifier was fitted at tt by the model bench and then run alone in ngspice on records too long for the transistors. These records come from `make model-records` on commit d8ab120, and the bench ran in `build/model_records/bench/spec/model/tt`. Each input level is the power available from the 50-ohm source in each tone, and the lower tone sits at 1 GHz.
 
 The model holds a pure cubic, so the records describe the amplifier only below compression.
 
