@@ -27,7 +27,7 @@ xmo2 VB2 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=288 l=2 nf=36 ad=41.76 as=44.08
 * START-UP
 * Probe the start-up current at @m.xbias.xmsu.msky130_fd_pr__nfet_01v8[id] and the sense current at @m.xbias.xmsp.msky130_fd_pr__pfet_01v8[id]
 xmsp kick nbias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak pull-up, under 0.1 uA once running
-xmsn kick nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; overpowers xmsp once nbias rises
+xmsn kick nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; overpowers xmsp once nbias rises, clear of the 0.25 um bin edge
 xmsu pbias kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; pulls pbias down, 50 to 170 uA peak
 
 .ends bias
