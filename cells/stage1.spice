@@ -7,8 +7,8 @@
 
 .subckt stage1_unit d g VSS
 xm d g s VSS stage1_fet
-xr s VSS sky130_fd_pr__res_generic_po w=12 l=1.65
-+ r={2*rcp1/32+sw_rp1/11.93}                      ; 20 ohm with its ends at the least drawn length, the contacts of the slice add about 4
+xr s VSS sky130_fd_pr__res_generic_po w=30 l=1.65
++ r={2*rcp1/82+sw_rp1/29.93}                      ; 7.8 ohm with its ends, 30 um wide to win back the NF that the longer M1 costs
 .ends stage1_unit
 
 .subckt stage1 RFIN D1 VB1 REPG1 TP VDD VSS
@@ -43,8 +43,8 @@ xu19 D1 G1 VSS stage1_unit
 xu20 D1 G1 VSS stage1_unit
 
 * DRAIN LOAD
-xrd VDD D1 sky130_fd_pr__res_generic_po w=16 l=38.83
-+ r={2*rcp1/44+sw_rp1/15.93}                      ; 127 ohm, D1 0.87 V at tt centres the replica's drain offset, 16 um wide for 7.5 mA
+xrd VDD D1 sky130_fd_pr__res_generic_po w=16 l=37.1
++ r={2*rcp1/44+sw_rp1/15.93}                      ; 122 ohm puts D1 at 0.9 V at tt, 16 um wide for 7.5 mA
 
 * REFERENCE AND REPLICA
 xref VB1 VB1 VSS stage1_unit                          ; diode slice, the bias forces ID1/20 into it

@@ -6,8 +6,8 @@
 
 .subckt stage2_unit d g s VSS
 xm d g s VSS stage2_fet
-xr s VSS sky130_fd_pr__res_generic_po w=4 l=15.22
-+ r={2*rcp1/10+sw_rp1/3.93}                       ; 228 ohm with its ends, RS2 = 11.4 ohm over 20 slices
+xr s VSS sky130_fd_pr__res_generic_po w=4 l=17
++ r={2*rcp1/10+sw_rp1/3.93}                       ; 250 ohm with its ends, RS2 = 12.5 ohm over 20 for more global loop gain at the input
 .ends stage2_unit
 
 .subckt stage2 D1 F2 RFOUT S2 VB2 REPG2 TP VDD VSS
@@ -42,8 +42,8 @@ xu19 RFOUT G2 S2 VSS stage2_unit
 xu20 RFOUT G2 S2 VSS stage2_unit
 
 * LOAD, LOCAL FEEDBACK AND SOURCE PEAKING
-xrl VDD RFOUT sky130_fd_pr__res_generic_po w=12 l=45.54
-+ r={2*rcp1/32+sw_rp1/11.93}                      ; 197 ohm puts RFOUT at 0.9 V with 4.5 mA
+xrl VDD RFOUT sky130_fd_pr__res_generic_po w=12 l=45.9
++ r={2*rcp1/32+sw_rp1/11.93}                      ; 199 ohm puts RFOUT at 0.91 V with 4.5 mA, higher costs S22
 xrf2 RFOUT F2 sky130_fd_pr__res_generic_po w=4 l=27
 + r={2*rcp1/10+sw_rp1/3.93}                       ; 372 ohm, output match from feedback rather than from RL
 xcs2 S2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF, shorts RS2 above 15 GHz for peaking
