@@ -142,3 +142,30 @@ The cascoded stage 1 (M1 36/0.18 um, Mc 36/0.15 um on VC1, 11 pF of MIM on VC1, 
 Without M1's gate-drain Miller capacitance the real part of the input impedance follows the global loop gain, which falls with the D1 pole. At ss_hot the parallel input resistance rose from 76 ohm at 50 MHz to 129 ohm at 1.5 GHz on the extraction. Runs on edited copies of the extracted netlist at ss_hot showed that no single group of wires holds the loss (shorting each group in turn moved S11 by at most 0.6 dB, all wires together by 1.5 dB). The circuit's own knobs trade S11 against NF at about 0.15 dB of NF for each dB of S11. RF1 down to 17 um reached S11 -8.03 dB with NF 5.68 dB, and a 150 fF capacitor from D1 to G1, which puts a Miller term back, reached S11 -8.45 dB with NF 5.74 dB and S21 11.95 dB. Wire resistance carries 14.8% of the output noise at ss_hot (the VSS return 5.9%, the G1 network 4.0%), so the cascode needs the shorter returns and gate network of a compact core before it can meet S11 and NF together.
 
 The same edited netlists give an estimate for a compact core. With the wires of the VSS return and the G1 network shorted (an optimistic stand-in, since it also removes the slice resistors' VSS contacts), NF at ss_hot fell to 4.93 dB but S11 stayed at -6.05 dB, and with the 100 fF Miller capacitor added S11 reached only -7.02 dB with NF 5.11 dB. The input match of the cascoded amplifier therefore needs more global loop gain at 1.5 GHz, or another input network, and not only a shorter layout.
+
+## Cascoded stage 1 against the plain slice, on the schematic
+
+Both slices were sized on the schematic, side by side, with the same estimated wire loads of the compact core in copies of the cells (G1 network 1.5 ohm and 40 fF, stage 1 return 0.25 ohm, the slice source contacts at 182 ohm a cut, D1 0.3 ohm and 80 fF, G2 network 1.5 ohm, stage 2 return 0.6 ohm, S2 feed 3 ohm, RFOUT 60 fF, RFIN 30 fF), D1 centred at 0.9 V at tt, from `signoff sim --schematic` runs of every bench at the five corners and 30 seeds on the test rows, the NF rows and the headroom. The cascoded slice lost, for its stack.
+
+The cascoded slice had M1 and Mc1 both 36/0.15 um (nf=12), VC1 from an 18/0.15 um diode on a 2.85 x 11.5 um res_high_po fed with 187.5 uA from the bias mirror, 11 pF of MIM on VC1, a VB1 clamp to VC1 for power-up and RF1 at 122 ohm. Every RF row met its five-corner target (S21 12.77 dB, bandwidth 2.28 GHz, S11 -10.40 dB, S22 -9.65 dB, NF 4.96 dB, stage 1 replica error 7.55%). Over 30 seeds of the power bench at ff_hot, Mc1's VDS - VDSAT had a mean of 0.128 V, a sigma of 30 mV and a worst sample of 0.067 V, so the stack misses 0.1 V with 3 sigma to spare by about 63 mV, and a 30-seed headroom row would fail. D1 spreads by 27 mV (one sigma) at ff_hot, because the stage current spreads by 2.8% through the reference slice and the bias mirror and the cascode no longer pulls D1 back. M1 at ss_cold (mean 0.120 V, sigma 6 mV) leaves no room to lower VC1, because the drop of the VC1 resistor rises by 45% from ss_cold to ff_hot while M1's VDSAT rises by only about 47 mV.
+
+- RF1 at 160 ohm gave S11 -7.77 dB at ss_hot, from the lost Miller capacitance of M1. 140, 131 and 122 ohm gave -8.87, -9.56 and -10.38 dB with NF at ff_hot of 4.73, 4.84 and 4.97 dB.
+- Mc1 at 48/0.15 um, with the VC1 diode at 24 um, took 15 mV off Mc1's VDSAT but cost 0.2 GHz of bandwidth and 0.8 dB of S11 at ss_hot, and the stack still missed by about 50 mV (Mc1 mean 0.139 V, worst 0.078 V at ff_hot).
+- With the VC1 resistor at 11 um instead of 11.5 um, Mc1 kept 11 mV more at ff_hot, but M1 at ss_cold fell to a worst sample of 0.098 V.
+
+The stack would close only with a smaller spread of D1, which needs a bias mirror and reference of lower mismatch at a cost in power and area, or with more D1 at ff_hot, which moves D1 off 0.9 V at tt. The plain slice was drawn instead (doc/design.md, "Stage 1 slice").
+
+## Plain stage 1 slice off the bin edge, on the schematic
+
+The plain slice was sized with the same wire estimates. The S11 and NF figures below are at ss_hot and ff_hot, the replica error is the worst of 30 seeds at ff_hot.
+
+| attempt | S11 (dB) | NF (dB) | stage 1 replica | what missed |
+|---|---|---|---|---|
+| 24/0.18 um, the landed sizes | | | 21.3% | S21 10.73 dB at ff_hot, from the bin edge |
+| 24/0.21 um, RS1 unit 20 ohm, RF1 160 ohm, RS2 11.4 ohm | -9.17 | 5.24, 5.26 | 13.2% | replica over the 12% aim |
+| 30/0.21 um (nf=10) | -8.93 | 5.16, 5.17 | not run | S11, from M1's gate capacitance |
+| 36/0.21 um (nf=12) | -8.56 | 5.15, 5.15 | not run | S11 and bandwidth |
+| 24/0.22 um | -9.07 | 5.32, 5.34 | 12.1% | NF and replica |
+| 24/0.23 um | -8.95 | 5.40, 5.42 | 11.2% | NF and S11 |
+
+A longer M1 lowers the replica error but adds gate capacitance, which sets S11 at 1.5 GHz (Zin near 62 - j40 ohm at ss_hot), and costs NF. A wider source resistor (lower RS1) wins back NF and a little S11 for about 0.2 points of replica error a step, and a larger RS2 moves S11 against S22 at no NF cost, so the slice is 24/0.225 um with RS1 units 30 um wide, RF1 166 ohm and RS2 12.5 ohm.
