@@ -149,8 +149,15 @@ def stage2_figures(netlist, figures):
     if not slices:
         raise MeasurementError(f"{netlist.path}: no stage 2 slice resistors between S2 and VSS")
     figures["stage2_return_ohm"] = spread_resistance(wires, ["VSS"], [nodes[1] for nodes in slices])
-    feed = [nodes[0] for kind, nodes in netlist.devices if kind == POLY and net_of(nodes[1]) == "RFIN"]
-    if not feed or net_of(feed[0]) != "s2":
+    # RF1 is the resistor between S2 and RFIN, its ends in either order.
+    feed = [
+        end
+        for kind, nodes in netlist.devices
+        if kind == POLY and {net_of(node) for node in nodes[:2]} == {"s2", "RFIN"}
+        for end in nodes[:2]
+        if net_of(end) == "s2"
+    ]
+    if not feed:
         raise MeasurementError(f"{netlist.path}: RF1 does not run from S2 to RFIN")
     figures["s2_feed_ohm"] = spread_resistance(wires, feed[:1], [nodes[0] for nodes in slices])
 

@@ -30,7 +30,7 @@ rload P2 0 50
 * voltage is read on the reference slice, which carries the current of each
 * stage slice, since the twenty stage slices' source nets have no names once
 * extracted.
-xprobe1 pd1 pg1 ps1 0 sky130_fd_pr__nfet_01v8 w=24 l=0.2 nf=8 ad=3.48 as=4.35 pd=2.32 ps=8.9
+xprobe1 pd1 pg1 ps1 0 sky130_fd_pr__nfet_01v8 w=24 l=0.21 nf=8 ad=3.48 as=4.35 pd=2.32 ps=8.9
 xprobe2 pd2 pg2 ps2 0 sky130_fd_pr__nfet_01v8 w=20 l=0.2 nf=10 ad=2.9 as=3.48 pd=2.9 ps=7.48
 vpd1 pd1 0 0
 vpg1 pg1 0 0

@@ -4,8 +4,8 @@
 * Every res_generic_po carries its end resistance in r: the kit's rcp1 over the
 * contacts of each end, and 0.5 um of end poly between the body and the contacts.
 .subckt stage1_unit d g VSS
-xm d g s VSS sky130_fd_pr__nfet_01v8 w=24 l=0.18 nf=8
-+ ad=3.48 as=4.35 pd=2.32 ps=8.9                   ; 375 uA, L=0.18 trades NF against the replica's drain sensitivity
+xm d g s VSS sky130_fd_pr__nfet_01v8 w=24 l=0.21 nf=8
++ ad=3.48 as=4.35 pd=2.32 ps=8.9                   ; 375 uA, L=0.21 keeps off the 0.18 bin edge and holds the replica error at ff_hot
 xr s VSS sky130_fd_pr__res_generic_po w=12 l=1.65
 + r={2*rcp1/32+sw_rp1/11.93}                      ; 20 ohm with its ends at the least drawn length, the contacts of the slice add about 4
 .ends stage1_unit

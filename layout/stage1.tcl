@@ -2,7 +2,7 @@ namespace eval stage1 {
 
 # SIZES
 set fet_w 3.0                                   ;# per finger, 24 um over 8
-set fet_l 0.18
+set fet_l 0.21
 set fet_nf 2                                    ;# fingers of one generated device, 1 or 2
 set fet_count [expr {8 / $fet_nf}]              ;# generated devices in a slice
 set res_w 12
@@ -37,6 +37,33 @@ device stage1_cin sky130_fd_pr__cap_mim_m3_1 [list w $cin_side l $cin_side]
 
 set rules $sky130::ruleset
 set cont [dict get $rules contact_size]
+
+# GATE CONTACTS AT BOTH ENDS
+# Below 0.26 um the generator contacts the two fingers of a device at one end
+# each, top and bottom in turn, since two pads side by side would break the
+# poly spacing. A pad of our own beside each of the kit's, merged with it into
+# one poly bar, contacts both fingers at both ends. That halves the G1 network
+# without the extra drain strips of single-finger devices.
+if {$fet_nf == 2} {
+    set finger_x [expr {[dict get $rules gate_to_diffcont] + $fet_l / 2}]
+    set pad_y [expr {$fet_w / 2 + [dict get $rules gate_to_polycont]}]
+    set poly_half [expr {$cont / 2 + [dict get $rules poly_surround]}]
+    set m1_half [expr {$cont / 2 + 0.03}]       ;# the generator's m1 over a pad
+    load stage1_slice_fet
+    foreach side {-1 1} {
+        set x [expr {-$side * $finger_x}]       ;# the finger the kit left open at this end
+        set y [expr {$side * $pad_y}]
+        rect poly [expr {-$finger_x - $poly_half}] [expr {$y - $poly_half}] \
+            [expr {$finger_x + $poly_half}] [expr {$y + $poly_half}]
+        rect li [expr {-$finger_x - $poly_half}] [expr {$y - $cont / 2}] \
+            [expr {$finger_x + $poly_half}] [expr {$y + $cont / 2}]
+        rect m1 [expr {-$finger_x - $m1_half}] [expr {$y - $m1_half}] \
+            [expr {$finger_x + $m1_half}] [expr {$y + $m1_half}]
+        rect pc [expr {$x - $cont / 2}] [expr {$y - $cont / 2}] [expr {$x + $cont / 2}] [expr {$y + $cont / 2}]
+        rect mcon [expr {$x - $cont / 2}] [expr {$y - $cont / 2}] [expr {$x + $cont / 2}] [expr {$y + $cont / 2}]
+    }
+    save stage1_slice_fet
+}
 lassign [lrange [cell_bbox stage1_slice_fet] 2 3] dev_hy dev_hx   ;# half sizes once turned
 lassign [lrange [cell_bbox stage1_slice_res] 2 3] ry rx
 set rbx [lindex [cell_bbox stage1_rb1] 3]       ;# half length once turned

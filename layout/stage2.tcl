@@ -95,22 +95,27 @@ place stage2_slice $fet fet 0 0
 place stage2_slice $res res 0 $res_y
 
 # The kit contacts each finger at one end, alternately top and bottom. A
-# contact of our own goes under the top-contacted fingers, never over the
-# kit's, whose cuts would collide with ours, so that every gate is joined at
-# the bottom and no gate metal runs across the drains above.
-rect poly -$bar_x -$fet_y1 $bar_x -$bar_in
-rect li -$bar_x -$cut_out $bar_x -$cut_in
-for {set j 1} {$j < $nf} {incr j 2} {
-    set x [expr {([strip_x $j] + [strip_x [expr {$j + 1}]]) / 2}]
-    rect pc [expr {$x - 0.085}] -$cut_out [expr {$x + 0.085}] -$cut_in
+# contact of our own goes beside each of the kit's at both ends, never over
+# it, whose cuts would collide with ours, so that every gate is joined at both
+# ends. The top bar halves the gate network at the cost of about 1 fF of m1
+# under the RFOUT strips of a slice.
+foreach side {-1 1} {
+    lassign [lsort -real [list [expr {$side * $bar_in}] [expr {$side * $fet_y1}]]] py0 py1
+    lassign [lsort -real [list [expr {$side * $cut_in}] [expr {$side * $cut_out}]]] cy0 cy1
+    rect poly -$bar_x $py0 $bar_x $py1
+    rect li -$bar_x $cy0 $bar_x $cy1
+    for {set j [expr {$side < 0 ? 1 : 0}]} {$j < $nf} {incr j 2} {
+        set x [expr {([strip_x $j] + [strip_x [expr {$j + 1}]]) / 2}]
+        rect pc [expr {$x - 0.085}] $cy0 [expr {$x + 0.085}] $cy1
+    }
+    rect mcon [expr {-$bar_x + 0.08}] $cy0 [expr {$bar_x - 0.08}] $cy1
 }
-rect mcon [expr {-$bar_x + 0.08}] -$cut_out [expr {$bar_x - 0.08}] -$cut_in
 
-# gate ring, its sides cut short under the drains; slices that need them
-# higher extend them in the block
+# gate ring, closed round the transistor
 rect metal1 -$ring_out -$gate_out $ring_out -$gate_in
-rect metal1 -$ring_out -$gate_out -$ring_in $side_hi
-rect metal1 $ring_in -$gate_out $ring_out $side_hi
+rect metal1 -$ring_out $gate_in $ring_out $gate_out
+rect metal1 -$ring_out -$gate_out -$ring_in $gate_out
+rect metal1 $ring_in -$gate_out $ring_out $gate_out
 
 # RFOUT strips up from their stubs, S2 strips down into the plate
 for {set i 0} {$i <= $nf} {incr i} {
@@ -165,7 +170,8 @@ set rl_len [expr {$rl_y1 - $rl_y0}]
 set rb2_w [expr {$rb2_x1 - $rb2_x0}]
 set rb2_len [expr {$rb2_y1 - $rb2_y0}]
 
-# left column: CS2 at the foot beside the S2 strap, the Cc array above it
+# CS2 at the foot of the left edge beside the S2 strap, the Cc array above it
+# and above the first slices, so that the row starts right after CS2
 set cs2_bottom [expr {$strap_h - 1.0}]         ;# plate contact on the VSS strap, top plate clear
 set cs2_right $cs2_w
 set cs2_mid [expr {$cs2_bottom + $cs2_h / 2}]
@@ -176,7 +182,7 @@ set cc_gap_hi [expr {$cc_gap_lo + $cc_row_gap}]
 set cc_top [expr {$cc_gap_hi + $cc_h}]
 
 # The lower resistor contact of every slice lands inside the VSS strap.
-set row_x [expr {$cc_right + 0.5}]
+set row_x [expr {$cs2_right + $mim_clear}]     ;# S2 strap clear of the CS2 bottom plate
 set row_y [expr {$strap_h - 0.2 - $lower_hi}]
 set roles [concat dummy [lrepeat 10 stage] ref rep [lrepeat 10 stage] dummy]
 set row_end [expr {$row_x + [llength $roles] * $slice_pitch}]
@@ -185,6 +191,8 @@ set stage_end [expr {$row_end - $slice_pitch}]
 # block tracks, relative to the row
 set g2_hi -0.35                                ;# G2 bus over the source half of the slices only
 set g2_lo -6.5
+set via4_side 2.0                              ;# separate via4 squares, which the extraction keeps apart
+set via4_pitch 4.0
 set s2_hi [expr {$g2_lo - 1.0}]
 set s2_lo [expr {$s2_hi - 8.2}]
 set tail_w 4.0                                  ;# S2 plate down to its strap
@@ -293,9 +301,17 @@ rect via3 [expr {$cs2_right + 1.0}] 0.5 [expr {$width - 0.5}] [expr {$strap_h - 
 rect via3 0.5 [expr {$height - $strap_h + 0.5}] [expr {$width - 0.5}] [expr {$height - 0.5}]
 
 # RFOUT and S2 straps
-rect metal3 [expr {$rf2_x + 0.2}] [expr {$row_y + $rfout_lo}] $width [expr {$row_y + $rfout_hi}]
+# The S2 strap is fed from CS2's top plate at the left end, so metal4 doubles
+# it along the row on separate via3 squares.
+rect metal3 $row_x [expr {$row_y + $rfout_lo}] $width [expr {$row_y + $rfout_hi}]
 rect metal3 [expr {$cs2_right + $mim_clear}] [expr {$row_y + $s2_lo}] $stage_end \
     [expr {$row_y + $s2_hi}]
+rect metal4 [expr {$cs2_right + $mim_clear + 3.5}] [expr {$row_y + $s2_lo + 0.5}] $stage_end \
+    [expr {$row_y + $s2_hi - 0.5}]
+for {set x [expr {$cs2_right + $mim_clear + 4.0}]} {$x < $stage_end - $via4_side} \
+        {set x [expr {$x + $via4_pitch}]} {
+    rect via3 $x [expr {$row_y + $s2_lo + 0.7}] [expr {$x + $via4_side}] [expr {$row_y + $s2_hi - 0.7}]
+}
 
 # CS2, top plate joined to the S2 strap on metal4
 put stage2 $cs2 cs2 0 $cs2_bottom 90
@@ -324,10 +340,20 @@ foreach col {0 1} {
 rect metal4 [expr {$plate_mid - 2}] [expr {$cc_gap_lo + 0.5}] \
     [expr {$cc_w + $cc_col_gap + $plate_mid + 2}] [expr {$cc_gap_hi - 0.5}]
 
-# G2 bus under the row, fed straight from the lower right top plate
-set link_x0 [expr {$cc_w + $cc_col_gap + $contact_side + 0.5}]
-rect metal4 $link_x0 [expr {$row_y + $g2_lo}] [expr {$cc_right - 2.0}] [expr {$cc_bottom + 2.0}]
-rect metal4 $link_x0 [expr {$row_y + $g2_lo}] [expr {$row_end + 1.1}] [expr {$row_y + $g2_hi}]
+# G2 bus under the row, fed from the lower right top plate by a link down
+# across the first slices. The link is kept narrow where it crosses the
+# RFOUT strap, which it couples to G2 at about 0.1 fF/um^2.
+set link_w 10.0
+set link_x0 [expr {$cc_w + $cc_col_gap + ($cc_w + $contact_side - $plate_in - $link_w) / 2}]
+rect metal4 $link_x0 [expr {$row_y + $g2_lo}] [expr {$link_x0 + $link_w}] [expr {$cc_bottom + 2.0}]
+rect metal4 $row_x [expr {$row_y + $g2_lo}] [expr {$row_end + 1.1}] [expr {$row_y + $g2_hi}]
+
+# metal5 doubles the bus on separate via4 squares
+rect metal5 $row_x [expr {$row_y + $g2_lo}] $row_end [expr {$row_y + $g2_hi}]
+for {set x [expr {$row_x + 0.5}]} {$x < $row_end - $via4_side} {set x [expr {$x + $via4_pitch}]} {
+    rect via4 $x [expr {$row_y + $g2_lo + 0.5}] [expr {$x + $via4_side}] [expr {$row_y + $g2_lo + 0.5 + $via4_side}]
+    rect via4 $x [expr {$row_y + $g2_hi - 0.5 - $via4_side}] [expr {$x + $via4_side}] [expr {$row_y + $g2_hi - 0.5}]
+}
 
 # RB2 upright beyond the row, G2 dropped on metal2 to its lower contact
 set rb2_bottom [expr {$row_y + 1.0 + 1.08 - $rb2_len}]

@@ -130,3 +130,8 @@ Rw1 s2 s2__a 3
         wiring.stage2_figures(bare, figures)
     wiring.stage2_figures(netlist, figures)
     assert figures == pytest.approx({"stage2_return_ohm": 2.0, "s2_feed_ohm": 3.0})
+    # RF1 extracted with its RFIN end first feeds from the same S2 end
+    swapped = wiring.Netlist(write(tmp_path, base.replace("X2 s2 RFIN", "X2 RFIN s2"), "swapped.spice"))
+    figures = {}
+    wiring.stage2_figures(swapped, figures)
+    assert figures == pytest.approx({"stage2_return_ohm": 2.0, "s2_feed_ohm": 3.0})
