@@ -31,7 +31,7 @@ proc mid {a b} { expr {($a + $b) / 2.0} }
 # CHANNELS
 set m3_w 2.0                       ;# signal wires, as wide as the block ports
 set m5_w 1.6                       ;# metal5 minimum width
-set rfin_w 3.0                     ;# RFIN run, in series with RF1
+set rfin_w 5.0                     ;# RFIN run, in series with RF1
 set left 8.0                       ;# TP riser and the RFIN via stack, clear of the Cin bottom plate
 set column_gap 1.0                 ;# D1 column from stage 1
 set fb_gap 1.5                     ;# fbnet from the D1 column and from stage 2
@@ -100,10 +100,10 @@ set rfin_y [expr {$y1 + 1.0 + $m3_w / 2}]
 set rfin_x [expr {$s1_x - 3.0}]
 lassign [block_port fbnet $fb_x $fb_y RFIN 180] x0 y0 x1 y1
 set rise_x [mid $x0 $x1]
-via_stack $rise_x [mid $y0 $y1] 3 5 $m5_w
+via_stack $rise_x [mid $y0 $y1] 3 5 [expr {$y1 - $y0 - 0.4}]
 wire metal5 $rise_x [mid $y0 $y1] $rise_x $rfin_y $rfin_w
 wire metal5 $rfin_x $rfin_y $rise_x $rfin_y $rfin_w
-via_stack $rfin_x $rfin_y 3 5 $m5_w
+via_stack $rfin_x $rfin_y 3 5 $m3_w
 pin RFIN metal3 0 [expr {$rfin_y - $m3_w / 2}] $rfin_x [expr {$rfin_y + $m3_w / 2}]
 
 # STAGE 1 BIAS AND TEST PINS

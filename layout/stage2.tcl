@@ -301,17 +301,11 @@ rect via3 [expr {$cs2_right + 1.0}] 0.5 [expr {$width - 0.5}] [expr {$strap_h - 
 rect via3 0.5 [expr {$height - $strap_h + 0.5}] [expr {$width - 0.5}] [expr {$height - 0.5}]
 
 # RFOUT and S2 straps
-# The S2 strap is fed from CS2's top plate at the left end, so metal4 doubles
-# it along the row on separate via3 squares.
+# S2 stays on metal3 alone: a metal4 copy beside the G2 bus added 9 fF of
+# G2 to S2 and took only 0.2 ohm off the S2 feed, which is in series with RF1.
 rect metal3 $row_x [expr {$row_y + $rfout_lo}] $width [expr {$row_y + $rfout_hi}]
 rect metal3 [expr {$cs2_right + $mim_clear}] [expr {$row_y + $s2_lo}] $stage_end \
     [expr {$row_y + $s2_hi}]
-rect metal4 [expr {$cs2_right + $mim_clear + 3.5}] [expr {$row_y + $s2_lo + 0.5}] $stage_end \
-    [expr {$row_y + $s2_hi - 0.5}]
-for {set x [expr {$cs2_right + $mim_clear + 4.0}]} {$x < $stage_end - $via4_side} \
-        {set x [expr {$x + $via4_pitch}]} {
-    rect via3 $x [expr {$row_y + $s2_lo + 0.7}] [expr {$x + $via4_side}] [expr {$row_y + $s2_hi - 0.7}]
-}
 
 # CS2, top plate joined to the S2 strap on metal4
 put stage2 $cs2 cs2 0 $cs2_bottom 90
