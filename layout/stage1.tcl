@@ -62,6 +62,21 @@ if {$fet_nf == 2} {
         rect pc [expr {$x - $cont / 2}] [expr {$y - $cont / 2}] [expr {$x + $cont / 2}] [expr {$y + $cont / 2}]
         rect mcon [expr {$x - $cont / 2}] [expr {$y - $cont / 2}] [expr {$x + $cont / 2}] [expr {$y + $cont / 2}]
     }
+
+    # second contact column on each outer source strip
+    set strip_x [expr {2 * $finger_x}]
+    set column_x [expr {$strip_x + 2 * $cont}]
+    set cut_half [expr {$fet_w / 2 - [dict get $rules diff_surround] - $cont / 2 + $cont / 2}]
+    foreach side {-1 1} {
+        lassign [lsort -real [list [expr {$side * ($strip_x + $cont / 2 + [dict get $rules diff_surround])}] \
+            [expr {$side * ($column_x + $cont / 2 + [dict get $rules diff_surround])}]]] dx0 dx1
+        rect ndiff $dx0 [expr {-$fet_w / 2}] $dx1 [expr {$fet_w / 2}]
+        lassign [lsort -real [list [expr {$side * ($strip_x - $cont / 2)}] [expr {$side * ($column_x + $cont / 2)}]]] lx0 lx1
+        rect li $lx0 [expr {-$fet_w / 2 - 0.02}] $lx1 [expr {$fet_w / 2 + 0.02}]
+        rect m1 [expr {$lx0 - 0.03}] [expr {-$fet_w / 2}] [expr {$lx1 + 0.03}] [expr {$fet_w / 2}]
+        set cx [expr {$side * $column_x}]
+        rect ndc [expr {$cx - $cont / 2}] -$cut_half [expr {$cx + $cont / 2}] $cut_half
+    }
     save stage1_slice_fet
 }
 lassign [lrange [cell_bbox stage1_slice_fet] 2 3] dev_hy dev_hx   ;# half sizes once turned
