@@ -87,22 +87,37 @@ Power-up of the whole amplifier takes longer than the bias, because the gate-bia
 
 ## Layout
 
-The core (417 x 132 um) is drawn by `layout/core.tcl` from the kit's device generators, with stage1 (140 x 77 um), stage2 (234 x 98 um) and fbnet side by side. fbnet stands at the left above the input, stage 1 next to it and stage 2 beyond a 12 um channel that carries the D1, CC and F2 column and the VSS pin.
+The core is drawn by `layout/core.tcl` from the kit's device generators. Stage 1 (140 x 80 um) stands at the left and stage 2 (197 x 98 um) at the right, on one VSS strap, with a 20 um channel between them. The channel holds the D1, CC and F2 column next to stage 1 and fbnet, turned half round, next to stage 2, so that RF1's S2 end meets stage 2's S2 pin at its own height. The drawn core is 371 x 132 um. Above stage 1 the outline keeps room for a cascoded slice (the Mc1 row and a VC1 bank of eight Cin-sized MIM units, 12.8 pF), which takes it to 371 x 182 um. The TP route runs above that room.
 
-- In each stage the 20 slices, the reference and the replica form one row in one orientation, with the reference and the replica at its centre and a dummy at each end. Each slice's source resistor sits below its transistor, so the unit resistors form the same row.
-- The VSS strap runs 30 um below the blocks on metal4 and metal5, joined by separate via4 squares on an 8 um pitch, because Magic reads a via array as one node.
-- Cin is a row of four 28 um MIM units on one bottom plate, whose top plates drop to the G1 band on metal4. Cc is two rows of two units left of the stage 2 slices, with CS2 below them and the F2 port between the rows.
+- In each stage the 20 slices, the reference and the replica form one row in one orientation, with the reference and the replica at its centre and a dummy at each end. Each slice's source resistor sits below its transistor.
+- Stage 2's row starts right after CS2, and Cc (two rows of two 28 um units) sits above CS2 and the first slices. One metal4 link takes G2 from the lower right Cc unit down to the G2 bus under the row, and metal5 doubles the bus on separate via4 squares.
+- Stage 1's RD stands at the right end of its row, so D1 runs from the slice drains to RD and out to the channel column on one metal3 strap.
+- RFIN leaves RF1's top end on metal5 and crosses stage 1 over the Cin top plates, where its coupling only adds to Cin, to its pin beside IN1.
+- The VSS strap runs 30 um below the blocks on metal4 and metal5, joined by separate via4 squares on an 8 um pitch, because Magic reads a via array as one node. Its pin sits in the channel.
+- Below 0.26 um the generator contacts each finger of a two-finger device at one end only. In stage 1 a pad of our own, merged with the kit's into one poly bar, contacts both fingers at both ends, and each device's outer source strips carry a second contact column. In stage 2 the gate bar and the metal1 ring are drawn at both ends of the fingers.
 
-Wire resistances of the extracted core, from `make wiring` on commit 5ccdc9f. Each is the mean drop at the loads when one ampere leaves them in equal shares.
+Wire resistances of the extracted core from `make wiring`, before (the core of commit a2ee5ca) and after the redraw. Each is the mean drop at the loads when one ampere leaves them in equal shares.
 
-| path | resistance | in series with |
-|---|---|---|
-| stage 1 gate network, Cin plates to the 20 gates | 4.16 ohm | the 50 ohm source |
-| stage 2 gate network, Cc plates to the 20 gates | 2.82 ohm | D1 |
-| stage 1 return, slice resistors to the VSS pin | 0.47 ohm | RS1 (1.0 ohm and 4 ohm of contacts a slice over 20) |
-| stage 2 return, slice resistors to the VSS pin | 1.30 ohm | RS2 (11.4 ohm) |
-| S2 feed, RF1's S2 end to the slice resistors | 17.5 ohm | RF1 (160 ohm), including about 10 ohm of RF1's own end |
-| RFIN end of RF1 | 10.5 ohm | RF1, against 10.0 ohm estimated in the schematic |
+| path | before | after | in series with |
+|---|---|---|---|
+| stage 1 gate network, Cin plates to the 20 gates | 4.16 ohm | 1.97 ohm | the 50 ohm source |
+| stage 2 gate network, Cc plates to the 20 gates | 2.82 ohm | 1.39 ohm | D1 |
+| stage 1 return, slice resistors to the VSS pin | 0.47 ohm | 0.47 ohm | RS1 (1.0 ohm) |
+| stage 2 return, slice resistors to the VSS pin | 1.30 ohm | 1.24 ohm | RS2 (11.4 ohm) |
+| S2 feed, RF1's S2 end to the slice resistors | 17.5 ohm | 12.2 ohm | RF1 (160 ohm), including about 10 ohm of RF1's own end |
+| RFIN end of RF1 | 10.5 ohm | 12.6 ohm | RF1 |
+
+Most of what is left is in the first step from each device terminal, which the wiring cannot shorten. The extraction puts each finger's gate node at the middle of its poly, so a stage 1 finger has 537 ohm at each end and the 160 fingers alone give 1.68 ohm. The first step at the VSS end of the slice resistors, through the kit's contacts, is about 0.34 ohm of stage 1's 0.47 ohm and 1.08 ohm of stage 2's 1.24 ohm.
+
+The layout loss at tt, ss_hot and ff_hot, from single-corner runs of the sparam and noise benches with and without `--schematic` (`--samples 0`), with stage 1's slices at L = 0.21 um. The core of commit a2ee5ca, with the same slices, lost 0.89 dB of S21, 29% of bandwidth and 0.53 dB of NF at tt.
+
+| corner | S21 at 500 MHz | bandwidth | NF at 1 GHz | change of abs(S11), abs(S22) at 1.5 GHz |
+|---|---|---|---|---|
+| tt | 13.09 to 12.22 dB (-0.87 dB) | 2.89 to 1.98 GHz (-32%) | 4.39 to 4.86 dB (+0.46 dB) | +0.065, +0.044 |
+| ss_hot | 12.93 to 12.09 dB (-0.84 dB) | 2.47 to 1.72 GHz (-30%) | 5.06 to 5.57 dB (+0.52 dB) | +0.066, +0.034 |
+| ff_hot | 12.39 to 11.40 dB (-0.99 dB) | 3.10 to 2.11 GHz (-32%) | 5.07 to 5.52 dB (+0.46 dB) | +0.067, +0.057 |
+
+The redraw did not close the layout budget (0.5 dB of S21 and 15% of bandwidth at tt, 0.3 dB of NF at each hot corner, 0.05 of reflection at ss_hot). The causes are listed in `doc/failures.md` ("Layout loss left after the compact core").
 
 ![layout of the core](layout.png)
 

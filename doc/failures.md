@@ -142,3 +142,26 @@ The cascoded stage 1 (M1 36/0.18 um, Mc 36/0.15 um on VC1, 11 pF of MIM on VC1, 
 Without M1's gate-drain Miller capacitance the real part of the input impedance follows the global loop gain, which falls with the D1 pole. At ss_hot the parallel input resistance rose from 76 ohm at 50 MHz to 129 ohm at 1.5 GHz on the extraction. Runs on edited copies of the extracted netlist at ss_hot showed that no single group of wires holds the loss (shorting each group in turn moved S11 by at most 0.6 dB, all wires together by 1.5 dB). The circuit's own knobs trade S11 against NF at about 0.15 dB of NF for each dB of S11. RF1 down to 17 um reached S11 -8.03 dB with NF 5.68 dB, and a 150 fF capacitor from D1 to G1, which puts a Miller term back, reached S11 -8.45 dB with NF 5.74 dB and S21 11.95 dB. Wire resistance carries 14.8% of the output noise at ss_hot (the VSS return 5.9%, the G1 network 4.0%), so the cascode needs the shorter returns and gate network of a compact core before it can meet S11 and NF together.
 
 The same edited netlists give an estimate for a compact core. With the wires of the VSS return and the G1 network shorted (an optimistic stand-in, since it also removes the slice resistors' VSS contacts), NF at ss_hot fell to 4.93 dB but S11 stayed at -6.05 dB, and with the 100 fF Miller capacitor added S11 reached only -7.02 dB with NF 5.11 dB. The input match of the cascoded amplifier therefore needs more global loop gain at 1.5 GHz, or another input network, and not only a shorter layout.
+
+## Layout loss left after the compact core
+
+The compact core (stage 2's slices beside stage 1's, fbnet at S2, both gate ends contacted) lost 0.87 dB of S21, 32% of bandwidth and 0.46 dB of NF at tt against the schematic, and the reflections at 1.5 GHz at ss_hot moved by 0.066 (S11) and 0.034 (S22). The old core with the same slices lost 0.89 dB, 29% and 0.53 dB. The S2 feed fell from 17.5 to 12.2 ohm, and with it RF1's extracted value, so part of the gain that the old S2 wire had kept is gone as well. The runs were single-corner `signoff sim` runs of the sparam and noise benches at tt, ss_hot and ff_hot with and without `--schematic`.
+
+Copies of the extracted netlist at tt, edited one group at a time and run through the same decks, show where the loss sits:
+
+- Without any wire capacitance S21 was 12.50 dB and the bandwidth 2.63 GHz (12.09 dB and 2.00 GHz as extracted). No group holds most of it. D1's own wiring (153 fF, of which 112 fF couple D1 to the stage 1 source nodes inside the slice devices) was worth 13% of bandwidth, G2's (82 fF to VSS, 78 fF to S2, 35 fF to RFOUT) 10% and G1's 5%.
+- Without any wire resistance S21 was 12.72 dB. Shorting the VSS wires gave 0.71 dB and the stage 1 source nodes 0.57 dB, but most of both is the first step from each device terminal, through the kit's contacts. At the VSS end of a stage 1 slice resistor that step is about 9.7 ohm, against 6.5 ohm that the schematic carries for the contacts and the end poly.
+- Between the transistor and the resistor of one stage 1 slice the extraction gave 18.9 ohm, 11 to 12 ohm of it from the finger terminals to their source strips. A second contact column on each outer source strip brought that to 11.4 ohm and S21 up by 0.14 dB. Cutting the strip contacts into separate cuts changed nothing, because the GDS read-back merges them.
+
+Wire resistance now carries 14% of the output noise at tt (17% in the old core): the VSS wires 5.3%, the G1 network 3.3%, the stage 1 source nodes 1.6% and S2 1.4%. The layout budget is not met, and the remaining terms are inside the slice devices and the kit's contacts rather than in the routing between the blocks.
+
+## Wiring targets under the contact floor
+
+The G1 network came to 1.97 ohm, the stage 1 return 0.47 ohm and the stage 2 return 1.24 ohm (`make wiring`), against targets of 1.5, 0.25 and 0.6 ohm. The extraction puts each finger's gate node at the middle of its poly, so a 3 um stage 1 finger has 537 ohm at each end even when contacted at both ends, and the 160 fingers alone give 1.68 ohm. The first step at the VSS ends of the slice resistors is 0.34 ohm for stage 1 and 1.08 ohm for stage 2. Each target lies under that floor, which only narrower fingers or wider resistors would lower. The redraw cut the G1 network from 4.16 ohm and the G2 network from 2.82 ohm, both by contacting every gate at both ends.
+
+## Faults met while drawing the compact core
+
+- The RFIN via stack first stood 1.0 um from the Cin bottom plate (capm.2b, capm.11). The left margin of the core is now 8 um, which puts it 2.3 um away.
+- The via3 that joins fbnet's S2 strap to stage 2's S2 pin overlapped fbnet's own via3 under CF1 (via3.1, via3.2). It now covers the half of the strap beside it.
+- With fbnet turned half round, the extraction lists RF1 with its RFIN end first, and `analysis.wiring` refused the netlist. It now finds RF1 as the resistor between S2 and RFIN in either order.
+- A metal4 copy of the S2 strap beside the G2 bus added 9 fF of G2 to S2 and took only 0.2 ohm off the S2 feed, which is in series with RF1. It was removed.
