@@ -87,7 +87,7 @@ Power-up of the whole amplifier takes longer than the bias, because the gate-bia
 
 ## Layout
 
-The core is drawn by `layout/core.tcl` from the kit's device generators. Stage 1 (140 x 80 um) stands at the left and stage 2 (197 x 98 um) at the right, on one VSS strap, with a 20 um channel between them. The channel holds the D1, CC and F2 column next to stage 1 and fbnet, turned half round, next to stage 2, so that RF1's S2 end meets stage 2's S2 pin at its own height. The drawn core is 371 x 132 um. Above stage 1 the outline keeps room for a cascoded slice (the Mc1 row and a VC1 bank of eight Cin-sized MIM units, 12.8 pF), which takes it to 371 x 182 um. The TP route runs above that room.
+The core is drawn by `layout/core.tcl` from the kit's device generators. Stage 1 (140 x 80 um) stands at the left and stage 2 (197 x 98 um) at the right, on one VSS strap, with a 19 um channel between them. The channel holds the D1, CC and F2 column next to stage 1 and fbnet, turned half round, next to stage 2, so that RF1's S2 end meets stage 2's S2 pin at its own height. The drawn core is 371 x 132 um. Above stage 1 the outline keeps room for a cascoded slice (the Mc1 row and a VC1 bank of eight Cin-sized MIM units, 12.8 pF), which takes it to 371 x 182 um. The TP route runs above that room.
 
 - In each stage the 20 slices, the reference and the replica form one row in one orientation, with the reference and the replica at its centre and a dummy at each end. Each slice's source resistor sits below its transistor.
 - Stage 2's row starts right after CS2, and Cc (two rows of two 28 um units) sits above CS2 and the first slices. One metal4 link takes G2 from the lower right Cc unit down to the G2 bus under the row, and metal5 doubles the bus on separate via4 squares.

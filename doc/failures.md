@@ -151,7 +151,7 @@ Copies of the extracted netlist at tt, edited one group at a time and run throug
 
 - Without any wire capacitance S21 was 12.50 dB and the bandwidth 2.63 GHz (12.09 dB and 2.00 GHz as extracted). No group holds most of it. D1's own wiring (153 fF, of which 112 fF couple D1 to the stage 1 source nodes inside the slice devices) was worth 13% of bandwidth, G2's (82 fF to VSS, 78 fF to S2, 35 fF to RFOUT) 10% and G1's 5%.
 - Without any wire resistance S21 was 12.72 dB. Shorting the VSS wires gave 0.71 dB and the stage 1 source nodes 0.57 dB, but most of both is the first step from each device terminal, through the kit's contacts. At the VSS end of a stage 1 slice resistor that step is about 9.7 ohm, against 6.5 ohm that the schematic carries for the contacts and the end poly.
-- Between the transistor and the resistor of one stage 1 slice the extraction gave 18.9 ohm, 11 to 12 ohm of it from the finger terminals to their source strips. A second contact column on each outer source strip brought that to 11.4 ohm and S21 up by 0.14 dB. Cutting the strip contacts into separate cuts changed nothing, because the GDS read-back merges them.
+- Between the transistor and the resistor of one stage 1 slice the extraction gave 18.9 ohm, 11 to 12 ohm of it from the finger terminals to their source strips. A second contact column on each outer source strip brought that to 11.4 ohm and S21 up by 0.14 dB. Drawing the strip contacts as separate cuts with wider gaps changed nothing (19.6 ohm).
 
 Wire resistance now carries 14% of the output noise at tt (17% in the old core): the VSS wires 5.3%, the G1 network 3.3%, the stage 1 source nodes 1.6% and S2 1.4%. The layout budget is not met, and the remaining terms are inside the slice devices and the kit's contacts rather than in the routing between the blocks.
 
