@@ -64,9 +64,13 @@ if {$fet_nf == 2} {
     }
 
     # second contact column on each outer source strip
+    # The extraction gave each finger 90 to 175 ohm from its source terminal
+    # through a one-column strip, 11 to 12 ohm a slice in series with its
+    # source resistor. The second column halves that. The diffusion it adds
+    # only widens the source junction, which sits on RS1.
     set strip_x [expr {2 * $finger_x}]
     set column_x [expr {$strip_x + 2 * $cont}]
-    set cut_half [expr {$fet_w / 2 - [dict get $rules diff_surround] - $cont / 2 + $cont / 2}]
+    set cut_half [expr {$fet_w / 2 - [dict get $rules diff_surround]}]
     foreach side {-1 1} {
         lassign [lsort -real [list [expr {$side * ($strip_x + $cont / 2 + [dict get $rules diff_surround])}] \
             [expr {$side * ($column_x + $cont / 2 + [dict get $rules diff_surround])}]]] dx0 dx1

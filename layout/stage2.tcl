@@ -336,7 +336,7 @@ rect metal4 [expr {$plate_mid - 2}] [expr {$cc_gap_lo + 0.5}] \
 
 # G2 bus under the row, fed from the lower right top plate by a link down
 # across the first slices. The link is kept narrow where it crosses the
-# RFOUT strap, which it couples to G2 at about 0.1 fF/um^2.
+# RFOUT strap, since that overlap is Miller capacitance on M2.
 set link_w 10.0
 set link_x0 [expr {$cc_w + $cc_col_gap + ($cc_w + $contact_side - $plate_in - $link_w) / 2}]
 rect metal4 $link_x0 [expr {$row_y + $g2_lo}] [expr {$link_x0 + $link_w}] [expr {$cc_bottom + 2.0}]
