@@ -41,21 +41,7 @@ set column_x [expr {$s1_x + $s1_w + $column_gap + $m3_w / 2}]
 set fb_x [expr {$column_x + $m3_w / 2 + $fb_gap}]
 set s2_x [expr {$fb_x + $fb_w + $fb_gap}]
 set core_w [expr {$s2_x + $s2_w + $right}]
-
-# ROOM FOR A CASCODED STAGE 1
-# A cascoded slice adds an Mc1 row, as tall as the M1 row, above M1, and VC1
-# needs at least 10 pF of MIM to VSS. The room is kept free above stage 1:
-# the Mc1 row lifts the block by one transistor row with its tap, and a bank
-# of two rows of four Cin-sized units (1.6 pF each) sits above that, beside
-# the top of stage 2. The TP route runs above both.
-set mc1_h [expr {$stage1::fet_h + $stage1::tap_gap + $stage1::tap_w}]
-set bank_w [expr {4 * $stage1::unit_w - $stage1::cap_gap}]
-set bank_y0 [expr {$s1_h + $mc1_h + $stage1::mim_space}]
-set bank_y1 [expr {$bank_y0 + 4 * $stage1::capy + $stage1::cap_gap}]
-if {$bank_w > $s1_w} {
-    error "the VC1 bank room is wider than stage 1"
-}
-set top_y [expr {max($s1_h, $s2_h, $bank_y1) + 3}]
+set top_y [expr {max($s1_h, $s2_h) + 3}]    ;# TP route above both blocks
 
 clear core
 place core stage1 xstage1 $s1_x 0
