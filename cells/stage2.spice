@@ -6,8 +6,8 @@
 
 .subckt stage2_unit d g s VSS
 xm d g s VSS stage2_fet
-xr s VSS sky130_fd_pr__res_generic_po w=4 l=17
-+ r={2*rcp1/10+sw_rp1/3.93}                       ; 250 ohm with its ends, RS2 = 12.5 ohm over 20 for more global loop gain at the input
+xr s VSS sky130_fd_pr__res_generic_po w=4 l=15.22
++ r={2*rcp1/10+sw_rp1/3.93}                       ; 228 ohm with its ends, RS2 = 11.4 ohm over 20 slices
 .ends stage2_unit
 
 .subckt stage2 D1 F2 RFOUT S2 VB2 REPG2 TP VDD VSS

@@ -34,7 +34,7 @@ set fet [device stage2_slice_fet sky130_fd_pr__nfet_01v8 \
 set res [device stage2_slice_res sky130_fd_pr__res_generic_po \
     {w 4 l 15.22 guard 0 res_to_endcont 0.5}]
 set rl [device stage2_rl sky130_fd_pr__res_generic_po \
-    {w 12 l 45.54 guard 0 res_to_endcont 0.5}]
+    {w 12 l 45.9 guard 0 res_to_endcont 0.5}]
 set rf2 [device stage2_rf2 sky130_fd_pr__res_generic_po \
     {w 4 l 27.0 guard 0 res_to_endcont 0.5}]
 set rb2 [device stage2_rb2 sky130_fd_pr__res_high_po_0p69 {w 0.69 l 21 guard 0}]
