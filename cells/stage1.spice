@@ -7,8 +7,8 @@
 
 .subckt stage1_unit d g VSS
 xm d g s VSS stage1_fet
-xr s VSS sky130_fd_pr__res_generic_po w=30 l=1.65
-+ r={2*rcp1/82+sw_rp1/29.93}                      ; 7.8 ohm with its ends, 30 um wide to win back the NF that the longer M1 costs
+xr s VSS sky130_fd_pr__res_generic_po w=12 l=1.65
++ r={2*rcp1/32+sw_rp1/11.93}                      ; 20 ohm with its ends at the least drawn length, the contacts of the slice add about 4
 .ends stage1_unit
 
 .subckt stage1 RFIN D1 VB1 REPG1 TP VDD VSS
