@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through two reviews before design work. Each took only the requirements and the plan, and worked concrete cases through the plan without a simulator. The first cut was then reviewed by reading its cells, benches and run folders, with a few single-corner runs on copies of the cells. The table keeps each failing case, its severity, the fix and the run or test that now covers it. Rows 1 to 9 are from the first review, rows 10 to 12 from the second, rows 13 to 18 from the review of the first cut, rows 19 to 25 from the review of the drawn core, rows 26 to 29 from the review of revision 4 of the plan and rows 30 to 34 from a fresh review of the cascode as sized. Figures named in the last column are printed by ``signoff run signoff/neeband.toml`` and ``signoff run signoff/core.toml``.
+The plan went through two reviews before design work. Each took only the requirements and the plan, and worked concrete cases through the plan without a simulator. The first cut was then reviewed by reading its cells, benches and run folders, with a few single-corner runs on copies of the cells. The table keeps each failing case, its severity, the fix and the run or test that now covers it. Rows 1 to 9 are from the first review, rows 10 to 12 from the second, rows 13 to 18 from the review of the first cut, rows 19 to 25 from the review of the drawn core, rows 26 to 29 from the review of revision 4 of the plan, rows 30 to 34 from a fresh review of the cascode as sized, rows 35 to 41 from the review of the cascode attempt, rows 42 to 46 from the review of revision 5, row 47 from the plain slice on the landed extraction and rows 48 to 51 from the review of the stage 1 change. Figures named in the last column are printed by ``signoff run signoff/neeband.toml`` and ``signoff run signoff/core.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,71 @@ The plan went through two reviews before design work. Each took only the require
      - thins the S21 target
      - Open. More MIM along the Mc row with short gate straps.
      - s21_500m of the cascoded circuit (not landed)
+   * - The cascoded core drawn into the old floorplan gave S11 -6.09 dB at ss_hot and -6.74 dB at ss_cold on its extraction. Row 26's review had expected the cascode's lower input capacitance to help S11; it did the opposite, because M1's gate-drain capacitance, turned by the D1 pole, had held Re(Zin) near 50 ohm at 1.5 GHz.
+     - blocks s11_max at ss_hot and ss_cold
+     - RF1 was the lever for the cascoded slice (row 36). The cascode was then not kept for its stack (row 48), and the plain slice keeps M1's Miller capacitance.
+     - s11_max at the five corners on the extracted compact core
+   * - CF1 raised to 245 fF or 80 fF of MIM from D1 to G1 cost bandwidth for under 1 dB of S11 in the cascoded schematic; RF1 at about 140 ohm gave -9.57 dB.
+     - the obvious knobs cost bandwidth
+     - RF1 is the match lever. The cascoded schematic with the compact core's wire estimates reached -10.38 dB at 122 ohm, 4.97 dB of NF at ff_hot.
+     - the cascode's sizing runs in doc/failures.md (not landed)
+   * - Moving 1 mA from stage 2 to stage 1 buys 0.06 to 0.09 dB of NF but takes S22 at ss_hot to -8.33 dB and input P1dB at ss_cold to -22.67 dBm.
+     - a trade that breaks two rows
+     - The stage current split is kept (7.4 and 4.4 mA at tt).
+     - s22_max and ip1db_1g at the five corners
+   * - The VC1 generator must hold about 1.1 V within some tens of millivolts, where its diode's VT mismatch already put M1 under 0.1 V in 7 of 30 seeds at ss_cold.
+     - blocks m1_headroom and mc1_headroom over mismatch
+     - An 18/0.15 um diode at Mc1's current density on a 1.45 kohm res_high_po kept M1 at 0.106 V in the worst of 30 seeds at ss_cold. The cascode was not kept (row 48).
+     - the cascode's headroom runs in doc/failures.md (not landed)
+   * - NF at ff_hot on the cascoded schematic is worse than at ss_hot, and wire resistance adds 15 to 19% of the output noise once drawn.
+     - the layout loss decides the S11 and NF pair
+     - Layout-loss budget of 0.3 dB of NF at tt, ss_hot and ff_hot, with a compact core of short returns and gate networks. What the drawn core reached is in doc/design.md, "Layout".
+     - schematic and extracted NF at tt, ss_hot and ff_hot in doc/design.md
+   * - Input P1dB at ss_cold fell to -21.38 dBm on the cascoded schematic, because its S21 rose to 13.6 dB.
+     - thins ip1db_1g at ss_cold
+     - The excess gain goes into the match. The plain slice keeps 12.5 dB of S21 at ss_cold on the schematic and -20.3 dBm of P1dB.
+     - ip1db_1g at the five corners
+   * - M1's L of 0.18 um sits exactly on a model bin edge, where the bin above is an outlier at ff (gds 417 against 238 uS just below).
+     - most of the ff_hot misses were the model's
+     - Every device is drawn off the edges at 0.18 and 0.25 um: M1 at 0.21 um, the start-up nfet at 0.3 um. The kit note gives the sweep at the five corners.
+     - make kit-bins and doc/kit_bins.md; every row at the five corners
+   * - No RF1 of the cascoded slice meets S11 at ss_hot and NF at ff_hot together on the targets.
+     - the cascoded variant cannot meet both as planned
+     - The cascode's wire estimates left 0.33 dB of NF and 1.4 dB of S11 to the targets at 122 ohm, so the pair closed on the schematic; the stack did not (row 48).
+     - nf_1g and s11_max at the five corners
+   * - A layout budget for S11 in dB does not carry over to a new operating point.
+     - a budget that can pass and still fail the row
+     - The budget is the change of |S11| and |S22| at 1.5 GHz at ss_hot, at most 0.05.
+     - the layout-loss table in doc/design.md
+   * - The cascode stack has about 20 mV of slack at ff_hot against a D1 spread of about 30 mV at one sigma.
+     - blocks the headroom rows over mismatch for the cascoded variant
+     - Measured over 30 seeds with the transistor VC1 generator: Mc1 at ff_hot 0.128 V mean, 30 mV sigma, 0.067 V worst. The plain slice is drawn.
+     - doc/failures.md, "Cascoded stage 1 against the plain slice"; m1_headroom at every corner
+   * - S22 at ss_hot keeps under 1 dB of schematic margin, and the old layout cost about 0.7 dB of it.
+     - thins s22_max at ss_hot
+     - S22 is printed with every RF1 step, and its reflection change at 1.5 GHz is held to the layout budget.
+     - s22_max at the five corners and s22_mismatch at tt and ss_hot
+   * - NF at 100 MHz moves away from its 5.5 dB aim at tt as RF1 falls.
+     - our own NF-band aim, not a locked row
+     - The noise bench prints nf_100m_db at every corner and the datasheet gives the NF curve.
+     - noise.nf_100m_db at the five corners
+   * - On the landed extraction no plain length met NF and the stage 1 replica together: 0.17 um gave NF 5.28 and 5.40 dB but 21.5% of replica error, 0.22 um 13.6% but NF 5.68 and 5.73 dB.
+     - NF wants the short length, the replica the long one
+     - The plain slice at 0.21 um in a compact core, with D1 centred at 0.9 V. Its NF on the extraction is in doc/design.md, "Layout".
+     - nf_1g, nf_mismatch and test_stage1 at the five corners
+   * - With the cascode the stage current no longer falls as D1 falls, so D1 sits lower at ff_hot and spreads more over mismatch, and the reference's Mc1 is as tight as the stage's.
+     - blocks m1_headroom and mc1_headroom at ff_hot over mismatch
+     - Decided on the schematic before the redraw, with the transistor VC1 generator and both devices of the stage and the reference over 30 seeds at ff_hot and ss_cold. The cascode missed the rule and was not kept.
+     - doc/design.md, "Stage 1 slice"
+   * - At about 140 ohm the cascoded extraction was expected to land near -8.35 dB of S11 and 5.31 dB of NF once the layout budget is spent.
+     - the targets fail and the limits keep thin margins
+     - RF1 was chosen by a five-corner sweep (122 ohm) on the schematic with the wire estimates. Not drawn, since the cascode was not kept.
+     - the cascode's RF1 sweep in doc/failures.md (not landed)
+   * - At power-up with VC1 at 0 V the cascoded reference has no current path, so VB1 and G1 ride towards VDD.
+     - the power-up rows read wrong with windows sized for the plain core
+     - A clamp from VB1 to VC1 held G1 at 0.86 V at most in the cascoded schematic. The plain slice has no VC1, and its start-up and power-up rows keep their windows.
+     - startup and function at every corner
+   * - The plan described two VC1 generators, and a full stacked slice would spend the last 0.5 mW of power.
+     - a document fault that can lead to the wrong circuit
+     - Only the diode over a res_high_po was built, on a branch of 187.5 uA.
+     - the cascode's sizing (not landed)
