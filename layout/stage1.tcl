@@ -83,6 +83,29 @@ if {$fet_nf == 2} {
     }
     save stage1_slice_fet
 }
+
+# SECOND CONTACT ROW AT EACH RS1 END
+# One row of poly contacts left each end of RS1 at about 7 ohm in the
+# extraction, against the 4.5 ohm that the schematic counts. A second row
+# beyond the first, under the same li and metal1, halves the contact share.
+set row_pitch [expr {2 * $cont}]                ;# licon.2 spacing between the rows
+load stage1_slice_res
+lassign [cell_bbox stage1_slice_res] - - res_hx res_hy
+set row_lo [expr {$res_hy - [dict get $rules poly_surround] - $cont}]   ;# the kit's row
+set row_hi [expr {$row_lo + $row_pitch}]
+set end_bands [list \
+    poly $res_hx [expr {$res_hy - 0.1}] [expr {$row_hi + $cont + [dict get $rules poly_surround]}] \
+    pc [expr {$res_hx - 0.08}] $row_hi [expr {$row_hi + $cont}] \
+    li $res_hx $row_lo [expr {$row_hi + $cont}] \
+    mcon [expr {$res_hx - 0.08}] [expr {$row_lo + $cont - 0.5}] [expr {$row_hi + $cont}] \
+    m1 [expr {$res_hx - 0.02}] [expr {$row_lo + $cont - 0.53}] [expr {$row_hi + $cont + 0.03}]]
+foreach side {-1 1} {
+    foreach {layer half d0 d1} $end_bands {
+        lassign [lsort -real [list [expr {$side * $d0}] [expr {$side * $d1}]]] y0 y1
+        rect $layer -$half $y0 $half $y1
+    }
+}
+save stage1_slice_res
 lassign [lrange [cell_bbox stage1_slice_fet] 2 3] dev_hy dev_hx   ;# half sizes once turned
 lassign [lrange [cell_bbox stage1_slice_res] 2 3] ry rx
 set rbx [lindex [cell_bbox stage1_rb1] 3]       ;# half length once turned
@@ -90,6 +113,7 @@ lassign [lrange [cell_bbox stage1_rd] 2 3] rdx rdy
 lassign [lrange [cell_bbox stage1_cin] 2 3] capx capy
 set end_out 0.05                                ;# m1 end strip of a generated resistor
 set end_in 0.61
+set rs_end_in [expr {$end_in + $row_pitch}]     ;# RS1's strips, over both contact rows
 
 # SLICE TRANSISTOR
 # Generated devices, turned so that the fingers run across the slice, stack
@@ -134,7 +158,7 @@ set fet_hi [expr {$fet_lo + $fet_h}]
 set yf [expr {($fet_lo + $fet_hi) / 2}]
 set tt0 [expr {$fet_hi + $tap_gap}]
 set tt1 [expr {$tt0 + $tap_w}]
-set vss_x0 [expr {$rx - $end_in - 0.35}]        ;# VSS pad over the resistor's right end strip
+set vss_x0 [expr {$rx - $rs_end_in - 0.35}]     ;# VSS pad over the resistor's right end strip
 set strip_lo [expr {-$ry + $end_out}]
 set strip_hi [expr {$ry - $end_out}]
 
@@ -196,10 +220,10 @@ rect m2 $src_x0 $strip_lo $src_x1 $src_top
 rect m1 $src_x0 $strip_hi $src_x1 $src_bottom
 contact via1 $src_x0 [expr {$tb1 + 0.2}] $src_x1 [expr {$fet_lo - 0.2}]
 rect m2 [expr {-$rx + $end_out}] $strip_lo [expr {$vss_x0 - 0.3}] [expr {$d1_lo - 0.05}]
-contact via1 [expr {-$rx + $end_out}] $strip_lo [expr {-$rx + $end_in}] $strip_hi
+contact via1 [expr {-$rx + $end_out}] $strip_lo [expr {-$rx + $rs_end_in}] $strip_hi
 
 # VSS pad
-contact via1 [expr {$rx - $end_in}] $strip_lo [expr {$rx - $end_out}] $strip_hi
+contact via1 [expr {$rx - $rs_end_in}] $strip_lo [expr {$rx - $end_out}] $strip_hi
 rect m2 $vss_x0 $strip_lo [expr {$rx - $end_out}] $tb1
 
 # TAP ROWS
