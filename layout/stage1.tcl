@@ -67,19 +67,23 @@ if {$fet_nf == 2} {
     # The extraction gave each finger 90 to 175 ohm from its source terminal
     # through a one-column strip, 11 to 12 ohm a slice in series with its
     # source resistor. The second column halves that. The diffusion it adds
-    # only widens the source junction, which sits on RS1.
+    # only widens the source junction, which sits on RS1. Its own mcon column
+    # saves the li step to the kit's column, 0.5 ohm a slice.
     set strip_x [expr {2 * $finger_x}]
     set column_x [expr {$strip_x + 2 * $cont}]
+    set mcon_x [expr {$column_x + 0.02}]        ;# 0.19 clear of the kit's mcon column
     set cut_half [expr {$fet_w / 2 - [dict get $rules diff_surround]}]
     foreach side {-1 1} {
         lassign [lsort -real [list [expr {$side * ($strip_x + $cont / 2 + [dict get $rules diff_surround])}] \
             [expr {$side * ($column_x + $cont / 2 + [dict get $rules diff_surround])}]]] dx0 dx1
         rect ndiff $dx0 [expr {-$fet_w / 2}] $dx1 [expr {$fet_w / 2}]
-        lassign [lsort -real [list [expr {$side * ($strip_x - $cont / 2)}] [expr {$side * ($column_x + $cont / 2)}]]] lx0 lx1
+        lassign [lsort -real [list [expr {$side * ($strip_x - $cont / 2)}] [expr {$side * ($mcon_x + $cont / 2)}]]] lx0 lx1
         rect li $lx0 [expr {-$fet_w / 2 - 0.02}] $lx1 [expr {$fet_w / 2 + 0.02}]
         rect m1 [expr {$lx0 - 0.03}] [expr {-$fet_w / 2}] [expr {$lx1 + 0.03}] [expr {$fet_w / 2}]
         set cx [expr {$side * $column_x}]
         rect ndc [expr {$cx - $cont / 2}] -$cut_half [expr {$cx + $cont / 2}] $cut_half
+        set mx [expr {$side * $mcon_x}]
+        rect mcon [expr {$mx - $cont / 2}] -$cut_half [expr {$mx + $cont / 2}] $cut_half
     }
     save stage1_slice_fet
 }
