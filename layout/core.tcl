@@ -63,8 +63,17 @@ lassign [block_port fbnet $fb_x $fb_y S2 180] bx0 by0 bx1 by1
 if {$by1 < $sy0 + 0.5} {
     error "fbnet S2 strap misses the stage 2 S2 pin"
 }
-rect metal4 $bx0 [expr {max($by0, $sy0)}] $sx1 [expr {min($by1, $sy1)}]
-contact via3 [mid $bx0 $bx1] [expr {max($by0, $sy0) + 0.2}] [expr {$bx1 - 0.3}] [expr {min($by1, $sy1) - 0.2}]   ;# beside CF1's own via3
+
+set row_x0 [expr {$fb_x + $fb_w - $fbnet::rf1_x - $fbnet::edge}]   ;# RF1's contact rows, left end
+
+# S2 LINK
+# The link runs on metal4 from the whole strap under RF1's contact row into
+# CS2's top plate, and down the channel to 1 um above the VSS strap, where it
+# is 1.6 squares long. Held to the height of the S2 pin it was 0.5 um high and
+# gave 1.1 ohm of the S2 feed.
+lassign [block_port stage1 $s1_x 0 VSS] - - - vss_top
+rect metal4 $bx0 [expr {$vss_top + 1.0}] [expr {$s2_x + 1.0}] $by1
+contact via3 [expr {$row_x0 - 1.5}] [expr {$by0 + 0.2}] [expr {$bx1 - 0.3}] [expr {$by1 - 0.2}]   ;# clear of CF1's own via3
 
 # SUPPLIES
 # One VSS strap joins the bottom straps of both blocks across the channel and
@@ -100,10 +109,21 @@ set rfin_y [expr {$y1 + 1.0 + $m3_w / 2}]
 set rfin_x [expr {$s1_x - 3.0}]
 lassign [block_port fbnet $fb_x $fb_y RFIN 180] x0 y0 x1 y1
 set rise_x [mid $x0 $x1]
-via_stack $rise_x [mid $y0 $y1] 3 5 [expr {$y1 - $y0 - 0.4}]
+foreach layer {via3 via4} {
+    contact $layer [expr {$row_x0 - 1.5}] [expr {$y0 + 0.2}] [expr {$x1 - 0.3}] [expr {$y1 - 0.2}]
+}
+rect metal5 [expr {$row_x0 - 1.5}] $y0 $x1 $y1
 wire metal5 $rise_x [mid $y0 $y1] $rise_x $rfin_y $rfin_w
+
+# The run is doubled in width over the Cin plates only, since beyond them it
+# would cover RD and the F2 column. Each end drops through a via array, where
+# a single via4 cut had cost 0.38 ohm.
 wire metal5 $rfin_x $rfin_y $rise_x $rfin_y $rfin_w
-via_stack $rfin_x $rfin_y 3 5 $m3_w
+rect metal5 [expr {$rfin_x - 2.0}] [expr {$rfin_y - $rfin_w}] [expr {$s1_x + $stage1::cin_x1}] [expr {$rfin_y + $rfin_w}]
+foreach layer {via3 via4} {
+    contact $layer [expr {$rfin_x - 1.6}] [expr {$rfin_y - $m3_w / 2}] [expr {$rfin_x + 1.4}] [expr {$rfin_y + 4.0}]
+}
+rect metal5 [expr {$rfin_x - 2.0}] [expr {$rfin_y - $m3_w / 2}] [expr {$rfin_x + 1.8}] [expr {$rfin_y + 4.4}]
 pin RFIN metal3 0 [expr {$rfin_y - $m3_w / 2}] $rfin_x [expr {$rfin_y + $m3_w / 2}]
 
 # STAGE 1 BIAS AND TEST PINS
