@@ -78,9 +78,11 @@ contact via3 [expr {$row_x0 - 1.5}] [expr {$by0 + 0.2}] [expr {$bx1 - 0.3}] [exp
 # SUPPLIES
 # One VSS strap joins the bottom straps of both blocks across the channel and
 # runs 30 um below them on metal4 and metal5, joined by separate via4 squares,
-# because the extraction reads a via array as one node. The pin sits in the
-# channel, where the two stages' currents meet. VDD1 and VDD2 stay apart,
-# since the benches read each stage's load current.
+# because the extraction reads a via array as one node. The pin sits below
+# the middle of stage 1, whose return is in series with RS1 (1.0 ohm) where
+# stage 2's is in series with RS2 (11.4 ohm). In the channel, where the two
+# stages' currents meet, it left 0.065 ohm more in stage 1's return. VDD1 and
+# VDD2 stay apart, since the benches read each stage's load current.
 set vss_below 30.0                 ;# strap height below the blocks
 set via4_pitch 8.0
 lassign [block_port stage1 $s1_x 0 VSS] - y0 - y1
@@ -92,7 +94,7 @@ for {set x 2} {$x < $core_w - 2} {set x [expr {$x + $via4_pitch}]} {
         contact via4 $x $y [expr {$x + 2}] [expr {$y + 2}]
     }
 }
-set vss_x [expr {$fb_x + $fb_w / 2.0}]
+set vss_x [expr {$s1_x + $s1_w / 2.0}]
 pin VSS metal4 [expr {$vss_x - 2}] $vss_y0 [expr {$vss_x + 2}] $y1
 lassign [block_port stage1 $s1_x 0 VDD] x0 y0 x1 y1
 pin VDD1 metal4 $x0 $y0 $x1 $y1
