@@ -301,11 +301,16 @@ rect via3 [expr {$cs2_right + 1.0}] 0.5 [expr {$width - 0.5}] [expr {$strap_h - 
 rect via3 0.5 [expr {$height - $strap_h + 0.5}] [expr {$width - 0.5}] [expr {$height - 0.5}]
 
 # RFOUT and S2 straps
-# S2 stays on metal3 alone: a metal4 copy beside the G2 bus added 9 fF of
-# G2 to S2 and took only 0.2 ohm off the S2 feed, which is in series with RF1.
+# The S2 strap carries every slice's current, so a metal4 copy doubles it on
+# via3 squares, held 3 um below the G2 bus. At 1 um it added 9 fF of G2 to S2.
 rect metal3 $row_x [expr {$row_y + $rfout_lo}] $width [expr {$row_y + $rfout_hi}]
 rect metal3 [expr {$cs2_right + $mim_clear}] [expr {$row_y + $s2_lo}] $stage_end \
     [expr {$row_y + $s2_hi}]
+set copy_hi [expr {$s2_hi - 2.0}]
+rect metal4 [expr {$cs2_right + $mim_clear}] [expr {$row_y + $s2_lo}] $stage_end [expr {$row_y + $copy_hi}]
+for {set x [expr {$row_x + $slice_pitch / 2 - 1.0}]} {$x < $stage_end - 2.0} {set x [expr {$x + $slice_pitch}]} {
+    rect via3 $x [expr {$row_y + $s2_lo + 0.5}] [expr {$x + 2.0}] [expr {$row_y + $copy_hi - 0.5}]
+}
 
 # CS2, top plate joined to the S2 strap on metal4
 put stage2 $cs2 cs2 0 $cs2_bottom 90
@@ -338,8 +343,12 @@ rect metal4 [expr {$plate_mid - 2}] [expr {$cc_gap_lo + 0.5}] \
 # across the first slices. The link is kept narrow where it crosses the
 # RFOUT strap, since that overlap is Miller capacitance on M2.
 set link_w 10.0
+set neck_w 3.0                                 ;# across the drains and the RFOUT strap
 set link_x0 [expr {$cc_w + $cc_col_gap + ($cc_w + $contact_side - $plate_in - $link_w) / 2}]
-rect metal4 $link_x0 [expr {$row_y + $g2_lo}] [expr {$link_x0 + $link_w}] [expr {$cc_bottom + 2.0}]
+set neck_x0 [expr {$link_x0 + ($link_w - $neck_w) / 2}]
+rect metal4 $link_x0 [expr {$row_y + $g2_lo}] [expr {$link_x0 + $link_w}] [expr {$row_y + $g2_hi}]
+rect metal4 $neck_x0 [expr {$row_y + $g2_lo}] [expr {$neck_x0 + $neck_w}] $cc_bottom
+rect metal4 $link_x0 $cc_bottom [expr {$link_x0 + $link_w}] [expr {$cc_bottom + 2.0}]
 rect metal4 $row_x [expr {$row_y + $g2_lo}] [expr {$row_end + 1.1}] [expr {$row_y + $g2_hi}]
 
 # metal5 doubles the bus on separate via4 squares
