@@ -2,7 +2,7 @@ namespace eval stage1 {
 
 # SIZES
 set fet_w 3.0                                   ;# per finger, 24 um over 8
-set fet_l 0.21
+set fet_l 0.22
 set fet_nf 2                                    ;# fingers of one generated device, 1 or 2
 set fet_count [expr {8 / $fet_nf}]              ;# generated devices in a slice
 set res_w 12
