@@ -14,10 +14,14 @@ xr s VSS sky130_fd_pr__res_generic_po w=12 l=1.65
 .subckt stage1 RFIN D1 VB1 REPG1 TP VDD VSS
 
 * INPUT COUPLING AND GATE BIAS
-xcin1 G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28   ; 4 x 1.6 pF, corner with RB1 near 2 MHz
+xcin1 G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28   ; 8 x 1.6 pF, 15 times the gate capacitance of G1
 xcin2 G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xcin3 G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xcin4 G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcin5 G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcin6 G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcin7 G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcin8 G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xrb1 VB1 G1 VSS sky130_fd_pr__res_high_po w=0.69 l=21  ; 11 kohm at a drawn width, noise share under 0.5%
 
 * M1 AS TWENTY SLICES, 7.5 MA

@@ -390,21 +390,27 @@ set rd_top_hi [expr {$rd_y + $rdy - $end_out}]
 contact via1 [expr {$rd_x0 + 0.2}] $rd_top_lo [expr {$rd_x1 - 0.2}] $rd_top_hi
 
 # CIN
-# Four units in a row on one m3 bottom plate. Each top plate drops to the G1
-# band on an m4 strap at its centre, across the lanes.
+# Eight units in two rows of four on one m3 bottom plate. Each lower top plate
+# drops to the G1 band on an m4 strap at its centre, across the lanes, and each
+# upper top plate reaches the one below it on the same strap.
+set cin_rows 2
 set cin_lo [expr {$vb1_hi + $mim_space}]
-set cin_hi [expr {$cin_lo + 2 * $capy}]
+set cin_hi [expr {$cin_lo + $cin_rows * 2 * $capy + ($cin_rows - 1) * $cap_gap}]
 set strap_w 5.0
 set plate_x0 [expr {0.83 - $capx}]              ;# top plate m4 from the unit centre
 set plate_x1 [expr {$capx - 1.93}]              ;# 0.3 clear of the unit's RFIN strip at its right
 set straps {}
 for {set k 0} {$k < 4} {incr k} {
     set x [expr {$cin_x0 + $k * $unit_w + $capx}]
-    place stage1 stage1_cin cin$k $x [expr {$cin_lo + $capy}]
+    for {set row 0} {$row < $cin_rows} {incr row} {
+        place stage1 stage1_cin cin[expr {$k + 4 * $row}] $x [expr {$cin_lo + $capy + $row * (2 * $capy + $cap_gap)}]
+    }
     set sx0 [expr {max($x + ($plate_x0 + $plate_x1 - $strap_w) / 2, $band_x0)}]
     set sx1 [expr {min($sx0 + $strap_w, $x + $plate_x1, $band_x1)}]
     lappend straps [list $sx0 $sx1]
     rect m4 $sx0 $band_lo $sx1 [expr {$cin_lo + 1.0}]
+    set x0 [expr {$x + ($plate_x0 + $plate_x1 - $strap_w) / 2}]
+    rect m4 $x0 [expr {$cin_lo + $capy}] [expr {$x0 + $strap_w}] [expr {$cin_hi - $capy}]
 }
 rect m3 $cin_x0 $cin_lo $cin_x1 $cin_hi
 pin RFIN metal3 0 [expr {$cin_lo + $capy - 1.0}] 2.5 [expr {$cin_lo + $capy + 1.0}]
