@@ -57,8 +57,9 @@ if {$fet_nf == 2} {
             [expr {$finger_x + $poly_half}] [expr {$y + $poly_half}]
         rect li [expr {-$finger_x - $poly_half}] [expr {$y - $cont / 2}] \
             [expr {$finger_x + $poly_half}] [expr {$y + $cont / 2}]
-        rect m1 [expr {-$finger_x - $m1_half}] [expr {$y - $m1_half}] \
-            [expr {$finger_x + $m1_half}] [expr {$y + $m1_half}]
+        # m1 0.06 past the outer contacts, which the narrow gate bars leave open
+        rect m1 [expr {-$finger_x - $cont / 2 - 0.06}] [expr {$y - $m1_half}] \
+            [expr {$finger_x + $cont / 2 + 0.06}] [expr {$y + $m1_half}]
         rect pc [expr {$x - $cont / 2}] [expr {$y - $cont / 2}] [expr {$x + $cont / 2}] [expr {$y + $cont / 2}]
         rect mcon [expr {$x - $cont / 2}] [expr {$y - $cont / 2}] [expr {$x + $cont / 2}] [expr {$y + $cont / 2}]
     }
@@ -104,8 +105,8 @@ set src_y [expr {$dev_hy - $cont / 2 - [dict get $rules diff_surround]}]    ;# s
 set pc_x [expr {$dev_hx - $cont / 2 - [dict get $rules poly_surround]}]     ;# gate contacts from the slice centre
 set dev_pitch [expr {2 * $dev_hy + [dict get $rules diff_spacing]}]
 set fet_h [expr {$fet_count * $dev_pitch - [dict get $rules diff_spacing]}]
-set bar_x0 [expr {$pc_x - $cont / 2 - 0.03}]    ;# gate bars, flush with the generator's m1 pads
-set bar_x1 [expr {$bar_x0 + 0.4}]
+set bar_x1 [expr {$pc_x - $cont / 2 + 0.37}]    ;# gate bars, outer edge 0.4 past the generator's m1 pads
+set bar_x0 [expr {$bar_x1 - 0.26}]              ;# a via1 wide, to keep the bars off the strip ends
 set via_w 0.15                                  ;# half height of a strip via
 set src_x0 [expr {-$hw + 0.03}]                 ;# one source column at the left, the strips' m1 carries the rest
 set src_x1 -0.45
@@ -180,13 +181,18 @@ for {set i 0} {$i < [llength $drains]} {incr i} {
 set src_bottom [expr {[lindex $strips 0 1] + $via_w}]
 
 # gate bars
-# The m2 starts at the top device. Run down over the transistor it faced the
-# drains, saving 0.1 ohm of the G1 network but adding 1.6 fF of C(D1, G1).
-set gate_via_lo [expr {$fet_hi - 0.5}]
+# The m1 keeps to the outer 0.2 um and the via1 sits above the top device,
+# where it faces no strip end. At 0.4 um the m1 gave 2.1 fF of C(G1, source)
+# a slice against the strip ends, at 0.2 um 1.5 fF. The m2 starts at the
+# via1. Run down over the transistor it faced the drains, saving 0.1 ohm of
+# the G1 network but adding 1.6 fF of C(D1, G1).
+set gate_via_lo $fet_hi
+set rail_w 0.2
 foreach side {-1 1} {
-    lassign [lsort -real [list [expr {$side * $bar_x0}] [expr {$side * $bar_x1}]]] xa xb
+    lassign [lsort -real [list [expr {$side * ($bar_x1 - $rail_w)}] [expr {$side * $bar_x1}]]] xa xb
     rect m1 $xa $fet_lo $xb $fet_hi
-    contact via1 $xa $gate_via_lo $xb [expr {$fet_hi - 0.1}]
+    lassign [lsort -real [list [expr {$side * $bar_x0}] [expr {$side * $bar_x1}]]] xa xb
+    contact via1 $xa $gate_via_lo $xb [expr {$gate_via_lo + 0.36}]
     rect m2 $xa $gate_via_lo $xb $tt1
 }
 rect m2 -$drain_w [expr {$d1_lo + 0.1}] $drain_w $drain_top
@@ -331,17 +337,23 @@ rect m3 [expr {[slot_x 1] - $hx}] $d1_y0 $width $d1_y1
 rect m3 [slot_x [expr {$n_slot - 2}]] [expr {$y_res + $ry + 0.5}] $width $d1_y1
 
 # G1 BAND
-# m2 and m3 over each group of stage slices, joined by via arrays, and m4
-# over the whole row; the reference and replica pass under the m4.
-set group_lo [list 1 [expr {$rep_slot + 1}]]
-set group_hi [list [expr {$ref_slot - 1}] [expr {$n_slot - 2}]]
-foreach i0 $group_lo i1 $group_hi {
-    set x0 [expr {[slot_x $i0] - $bar_x1}]
-    set x1 [expr {[slot_x $i1] + $bar_x1}]
-    rect m2 $x0 $band_lo $x1 $band_hi
-    rect m3 $x0 $band_lo $x1 $band_hi
-    contact via2 [expr {$x0 + 0.1}] [expr {$band_lo + 0.1}] [expr {$x1 - 0.1}] [expr {$band_hi - 0.1}]
-    contact via3 [expr {$x0 + 0.1}] [expr {$band_lo + 0.1}] [expr {$x1 - 0.1}] [expr {$band_hi - 0.1}]
+# m4 over the whole row, on a via stack at the top of the gate bars; the
+# reference and replica pass under it. The m2 and m3 under a full band added
+# their fringe to the substrate, 10 fF of C(G1, VSS). One stack serves the
+# facing gate bars of two stage slices, and one alone at a group end is drawn
+# taller for the m3 area.
+for {set i 0} {$i < $n_slot - 1} {incr i} {
+    set left [expr {[lindex $roles $i] eq "main"}]
+    set right [expr {[lindex $roles $i+1] eq "main"}]
+    if {!$left && !$right} continue
+    set edge_x [expr {[slot_x $i] + $hx}]
+    set xa [expr {$left ? $edge_x - $hx + $bar_x1 - 0.4 : $edge_x + $hx - $bar_x1}]
+    set xb [expr {$right ? $edge_x + $hx - $bar_x1 + 0.4 : $edge_x - $hx + $bar_x1}]
+    set stack_hi [expr {$band_lo + ($left && $right ? 0.5 : 0.7)}]
+    rect m2 $xa [expr {$band_lo - 0.1}] $xb $stack_hi
+    rect m3 $xa $band_lo $xb $stack_hi
+    contact via2 $xa [expr {$band_lo + 0.05}] $xb [expr {$stack_hi - 0.05}]
+    contact via3 $xa [expr {$band_lo + 0.05}] $xb [expr {$stack_hi - 0.05}]
 }
 set band_x0 [expr {[slot_x 1] - $bar_x1}]
 set band_x1 [expr {[slot_x [expr {$n_slot - 2}]] + $bar_x1}]
@@ -417,8 +429,11 @@ place_turned stage1 stage1_rb1 rb1 [expr {$rb_x0 + $rbx}] $vb1_y
 contact via1 [expr {$rb_x0 + 0.1}] [expr {$vb1_y - 0.25}] [expr {$rb_x0 + 1.9}] [expr {$vb1_y + 0.25}]
 contact via2 [expr {$rb_x0 + 0.1}] [expr {$vb1_y - 0.25}] [expr {$rb_x0 + 1.9}] [expr {$vb1_y + 0.25}]
 set x [expr {$rb_x1 - 1.0}]
-rect m1 [expr {$x - 0.3}] [expr {$band_lo + 0.1}] [expr {$x + 0.3}] $vb1_y
-contact via1 [expr {$x - 0.3}] [expr {$band_lo + 0.2}] [expr {$x + 0.3}] [expr {$band_hi - 0.2}]
+rect m1 [expr {$x - 0.3}] [expr {$band_lo + 0.8}] [expr {$x + 0.3}] $vb1_y
+rect m3 [expr {$x - 0.4}] [expr {$band_lo + 0.8}] [expr {$x + 0.4}] [expr {$band_hi - 0.1}]
+foreach layer {via1 via2 via3} {
+    contact $layer [expr {$x - 0.3}] [expr {$band_lo + 0.9}] [expr {$x + 0.3}] [expr {$band_hi - 0.2}]
+}
 
 # SUPPLY STRAPS
 set vdd_lo [expr {max($cin_hi + $mim_space, $rd_top_lo)}]
