@@ -181,20 +181,10 @@ for {set i 0} {$i < [llength $drains]} {incr i} {
 set src_bottom [expr {[lindex $strips 0 1] + $via_w}]
 
 # gate bars
-# The m1 keeps to the outer 0.2 um and the via1 sits above the top device,
-# where it faces no strip end. At 0.4 um the m1 gave 2.1 fF of C(G1, source)
-# a slice against the strip ends, at 0.2 um 1.5 fF. The m2 starts at the
-# via1. Run down over the transistor it faced the drains, saving 0.1 ohm of
-# the G1 network but adding 1.6 fF of C(D1, G1).
-set gate_via_lo $fet_hi
+# They are drawn with the row, where two stage slices share one.
 set rail_w 0.2
-foreach side {-1 1} {
-    lassign [lsort -real [list [expr {$side * ($bar_x1 - $rail_w)}] [expr {$side * $bar_x1}]]] xa xb
-    rect m1 $xa $fet_lo $xb $fet_hi
-    lassign [lsort -real [list [expr {$side * $bar_x0}] [expr {$side * $bar_x1}]]] xa xb
-    contact via1 $xa $gate_via_lo $xb [expr {$gate_via_lo + 0.36}]
-    rect m2 $xa $gate_via_lo $xb $tt1
-}
+set pad_lo [expr {$fet_nf == 2 ? $dev_hy - $finger_x - $cont / 2 - 0.06 : 0}]   ;# lowest pad m1 above the transistor foot
+set pad_x1 [expr {$pc_x + $cont / 2 + 0.03}]    ;# outer edge of the pad m1
 rect m2 -$drain_w [expr {$d1_lo + 0.1}] $drain_w $drain_top
 
 # source bar, paralleled on m1 below the transistor, and its plate over the resistor
@@ -210,13 +200,17 @@ rect m2 $vss_x0 $strip_lo [expr {$rx - $end_out}] $tb1
 
 # TAP ROWS
 # Neighbouring slices abut into two continuous rows. The bottom row is tied in
-# every slice to the VSS pad below, the top row in the dummies.
+# every slice to the VSS pad below, the top row in the dummies. The top row's
+# li stops short of the gate bars, whose via1 rises over it, and its psd
+# carries on. The li there had added 2 fF of C(G1, VSS).
 foreach layer {psd li} {
     rect $layer -$hx $tb0 $hx $tb1
-    rect $layer -$hx $tt0 $hx $tt1
 }
+rect psd -$hx $tt0 $hx $tt1
+set top_li [expr {$bar_x0 - 0.25}]
+rect li -$top_li $tt0 $top_li $tt1
 contact psc [expr {-$hx + 0.2}] [expr {$tb0 + 0.15}] [expr {$hx - 0.2}] [expr {$tb1 - 0.15}]
-contact psc [expr {-$hx + 0.2}] [expr {$tt0 + 0.15}] [expr {$hx - 0.2}] [expr {$tt1 - 0.15}]
+contact psc [expr {-$top_li + 0.1}] [expr {$tt0 + 0.15}] [expr {$top_li - 0.1}] [expr {$tt1 - 0.15}]
 rect m1 [expr {$vss_x0 - 0.1}] [expr {$tb0 + 0.04}] [expr {$rx - $end_out}] [expr {$tb1 - 0.04}]
 contact mcon $vss_x0 [expr {$tb0 + 0.1}] [expr {$rx - $end_out - 0.1}] [expr {$tb1 - 0.1}]
 contact via1 $vss_x0 [expr {$tb0 + 0.1}] [expr {$rx - $end_out}] [expr {$tb1 - 0.1}]
@@ -276,6 +270,48 @@ proc slot_x {i} {
 # SLICE ROW
 for {set i 0} {$i < $n_slot} {incr i} {
     place stage1 stage1_slice slice$i [slot_x $i] $y_res
+}
+
+# GATE BARS
+# An m1 rail on each side of the transistor takes the gate pads up to a via1
+# above the top device, where it faces no strip end, and m2 goes on up. The
+# via1 is three cuts tall, 0.08 ohm off the G1 network. The rail's inner edge couples to the strip ends: a 0.4 um rail gave 2.1 fF of
+# C(G1, source) a slice, a 0.2 um rail 1.5 fF. Two stage slices therefore
+# share one 0.26 um rail centred on their common edge, reached by m1 stubs
+# from the pads, and every other slot keeps a rail of its own on each side.
+# Run down over the transistor the m2 faced the drains, saving 0.1 ohm of
+# the G1 network but adding 1.6 fF of C(D1, G1).
+set rail_lo [expr {$y_res + $fet_lo + $pad_lo}]
+set via_lo [expr {$y_res + $fet_hi}]
+proc gate_rail {x0 x1 via_x0 via_x1} {
+    variable rail_lo
+    variable via_lo
+    variable y_res
+    variable tt1
+    rect m1 $x0 $rail_lo $x1 $via_lo
+    contact via1 $via_x0 $via_lo $via_x1 [expr {$via_lo + 1.0}]
+    rect m2 $via_x0 $via_lo $via_x1 [expr {$y_res + $tt1}]
+}
+for {set i 0} {$i < $n_slot} {incr i} {
+    set cx [slot_x $i]
+    set main [expr {[lindex $roles $i] eq "main"}]
+    foreach side {-1 1} {
+        set j [expr {$i + $side}]
+        if {$main && [lindex $roles $j] eq "main"} {
+            if {$side < 0} continue
+            set edge_x [expr {$cx + $hx}]
+            gate_rail [expr {$edge_x - 0.13}] [expr {$edge_x + 0.13}] [expr {$edge_x - 0.3}] [expr {$edge_x + 0.3}]
+            for {set k 0} {$k < $fet_count} {incr k} {
+                set y [expr {$y_res + $fet_lo + $dev_hy + $k * $dev_pitch}]
+                rect m1 [expr {$edge_x - $hx + $pad_x1 - 0.05}] [expr {$y - $dev_hy + $pad_lo}] \
+                    [expr {$edge_x + $hx - $pad_x1 + 0.05}] [expr {$y + $dev_hy - $pad_lo}]
+            }
+        } else {
+            lassign [lsort -real [list [expr {$cx + $side * ($bar_x1 - $rail_w)}] [expr {$cx + $side * $bar_x1}]]] xa xb
+            lassign [lsort -real [list [expr {$cx + $side * $bar_x0}] [expr {$cx + $side * $bar_x1}]]] xc xd
+            gate_rail $xa $xb $xc $xd
+        }
+    }
 }
 
 for {set i 0} {$i < $n_slot} {incr i} {
@@ -340,8 +376,9 @@ rect m3 [slot_x [expr {$n_slot - 2}]] [expr {$y_res + $ry + 0.5}] $width $d1_y1
 # m4 over the whole row, on a via stack at the top of the gate bars; the
 # reference and replica pass under it. The m2 and m3 under a full band added
 # their fringe to the substrate, 10 fF of C(G1, VSS). One stack serves the
-# facing gate bars of two stage slices, and one alone at a group end is drawn
-# taller for the m3 area.
+# facing gate bars of two stage slices. Its three rows of via2 and via3 take
+# 0.11 ohm off the G1 network against one row, for 1.2 fF of C(G1, VSS).
+set stack_hi [expr {$band_lo + 1.4}]
 for {set i 0} {$i < $n_slot - 1} {incr i} {
     set left [expr {[lindex $roles $i] eq "main"}]
     set right [expr {[lindex $roles $i+1] eq "main"}]
@@ -349,7 +386,6 @@ for {set i 0} {$i < $n_slot - 1} {incr i} {
     set edge_x [expr {[slot_x $i] + $hx}]
     set xa [expr {$left ? $edge_x - $hx + $bar_x1 - 0.4 : $edge_x + $hx - $bar_x1}]
     set xb [expr {$right ? $edge_x + $hx - $bar_x1 + 0.4 : $edge_x - $hx + $bar_x1}]
-    set stack_hi [expr {$band_lo + ($left && $right ? 0.5 : 0.7)}]
     rect m2 $xa [expr {$band_lo - 0.1}] $xb $stack_hi
     rect m3 $xa $band_lo $xb $stack_hi
     contact via2 $xa [expr {$band_lo + 0.05}] $xb [expr {$stack_hi - 0.05}]
@@ -428,11 +464,11 @@ pin VB1 metal3 0 $vb1_lo 2.5 $vb1_hi
 place_turned stage1 stage1_rb1 rb1 [expr {$rb_x0 + $rbx}] $vb1_y
 contact via1 [expr {$rb_x0 + 0.1}] [expr {$vb1_y - 0.25}] [expr {$rb_x0 + 1.9}] [expr {$vb1_y + 0.25}]
 contact via2 [expr {$rb_x0 + 0.1}] [expr {$vb1_y - 0.25}] [expr {$rb_x0 + 1.9}] [expr {$vb1_y + 0.25}]
-set x [expr {$rb_x1 - 1.0}]
-rect m1 [expr {$x - 0.3}] [expr {$band_lo + 0.8}] [expr {$x + 0.3}] $vb1_y
-rect m3 [expr {$x - 0.4}] [expr {$band_lo + 0.8}] [expr {$x + 0.4}] [expr {$band_hi - 0.1}]
+set x [expr {$rb_x1 - 1.0}]                     ;# G1 end, down to the band above the gate stacks
+rect m1 [expr {$x - 0.3}] [expr {$band_lo + 1.7}] [expr {$x + 0.3}] $vb1_y
+rect m3 [expr {$x - 0.4}] [expr {$band_lo + 1.7}] [expr {$x + 0.4}] [expr {$band_hi - 0.1}]
 foreach layer {via1 via2 via3} {
-    contact $layer [expr {$x - 0.3}] [expr {$band_lo + 0.9}] [expr {$x + 0.3}] [expr {$band_hi - 0.2}]
+    contact $layer [expr {$x - 0.3}] [expr {$band_lo + 1.8}] [expr {$x + 0.3}] [expr {$band_hi - 0.2}]
 }
 
 # SUPPLY STRAPS
