@@ -278,7 +278,9 @@ for {set i 0} {$i < $n_slot} {incr i} {
 # via1 is three cuts tall, 0.08 ohm off the G1 network. The rail's inner edge couples to the strip ends: a 0.4 um rail gave 2.1 fF of
 # C(G1, source) a slice, a 0.2 um rail 1.5 fF. Two stage slices therefore
 # share one 0.26 um rail centred on their common edge, reached by m1 stubs
-# from the pads, and every other slot keeps a rail of its own on each side.
+# from the pads. A stage slice next to another slot keeps a rail of its own,
+# and the dummies, reference and replica, whose gates carry no signal, leave
+# out the rail that would face it, which took 0.7 fF off each such pair.
 # Run down over the transistor the m2 faced the drains, saving 0.1 ohm of
 # the G1 network but adding 1.6 fF of C(D1, G1).
 set rail_lo [expr {$y_res + $fet_lo + $pad_lo}]
@@ -306,6 +308,8 @@ for {set i 0} {$i < $n_slot} {incr i} {
                 rect m1 [expr {$edge_x - $hx + $pad_x1 - 0.05}] [expr {$y - $dev_hy + $pad_lo}] \
                     [expr {$edge_x + $hx - $pad_x1 + 0.05}] [expr {$y + $dev_hy - $pad_lo}]
             }
+        } elseif {!$main && [lindex $roles $j] eq "main"} {
+            continue
         } else {
             lassign [lsort -real [list [expr {$cx + $side * ($bar_x1 - $rail_w)}] [expr {$cx + $side * $bar_x1}]]] xa xb
             lassign [lsort -real [list [expr {$cx + $side * $bar_x0}] [expr {$cx + $side * $bar_x1}]]] xc xd
@@ -345,6 +349,7 @@ for {set i 0} {$i < $n_slot} {incr i} {
         rep {
             # gate bars straight up to REPG1, the drain to TP on an m3 riser
             foreach side {-1 1} {
+                if {[lindex $roles $i+$side] eq "main"} continue
                 lassign [lsort -real [list [expr {$cx + $side * $bar_x0}] [expr {$cx + $side * $bar_x1}]]] xa xb
                 rect m2 $xa $band_lo $xb [expr {$lane(REPG1) + $lane_w / 2}]
             }
@@ -432,21 +437,35 @@ pin RFIN metal3 0 [expr {$cin_lo + $capy - 1.0}] 2.5 [expr {$cin_lo + $capy + 1.
 # LANES
 # REPG1 and TP on m2. VB1 on m3 and m4 from the port to the reference riser,
 # on m3 alone where a Cin strap crosses. RB1 takes VB1 right of the replica,
-# where the lane carries none of the bias current.
+# where the lane carries none of the bias current. Each lane narrows under a
+# strap, where its width only adds to C(G1, lane).
+proc lane {layer x0 x1 y w narrow} {
+    variable straps
+    rect $layer $x0 [expr {$y - $narrow / 2}] $x1 [expr {$y + $narrow / 2}]
+    set x $x0
+    foreach strap [concat $straps {{1e9 1e9}}] {
+        lassign $strap sx0 sx1
+        set end [expr {min($sx0 - 0.5, $x1)}]
+        if {$end > $x} {
+            rect $layer $x [expr {$y - $w / 2}] $end [expr {$y + $w / 2}]
+        }
+        set x [expr {max($x, $sx1 + 0.5)}]
+    }
+}
 set rep_x [slot_x $rep_slot]
 set ref_x [slot_x $ref_slot]
 set lane_end(REPG1) [expr {$rep_x + $bar_x1}]
 set lane_end(TP) [expr {$rep_x + $drain_w + 0.05}]
 foreach net {REPG1 TP} {
     set y $lane($net)
-    rect m2 0 [expr {$y - $lane_w / 2}] $lane_end($net) [expr {$y + $lane_w / 2}]
+    lane m2 0 $lane_end($net) $y $lane_w 0.5
     contact via2 0.3 [expr {$y - 0.45}] 2.2 [expr {$y + 0.45}]
     pin $net metal3 0 [expr {$y - 1.0}] 2.5 [expr {$y + 1.0}]
 }
 set rb_x0 [expr {$rep_x + $hx + 0.5}]
 set rb_x1 [expr {$rb_x0 + 2 * $rbx}]
 set vb1_y [expr {($vb1_lo + $vb1_hi) / 2}]
-rect m3 0 $vb1_lo [expr {$ref_x + $riser_w}] $vb1_hi
+lane m3 0 [expr {$ref_x + $riser_w}] $vb1_y $vb1_w 1.0
 rect m3 $ref_x [expr {$vb1_y - 0.6}] [expr {$rb_x0 + 2.0}] [expr {$vb1_y + 0.6}]
 set x 0
 foreach strap [concat $straps {{1e9 1e9}}] {
