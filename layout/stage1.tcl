@@ -246,8 +246,8 @@ set row_x0 [expr {$rd_x0 - $rd_gap - $n_slot * $pitch}]
 set y_res [expr {$strap_h + $strap_gap - $sy0}]
 set d1_y0 [expr {$y_res + $d1_lo}]
 set d1_y1 [expr {$y_res + $d1_hi}]
-set band_lo [expr {$y_res + $tt1}]
-set band_h 2.5
+set band_lo [expr {$y_res + $fet_hi - 0.1}]
+set band_h 1.7
 set band_hi [expr {$band_lo + $band_h}]
 set lane_gap 0.6
 set lane_pitch 2.4                              ;# 2 um ports stacked at the left edge
@@ -273,26 +273,34 @@ for {set i 0} {$i < $n_slot} {incr i} {
 }
 
 # GATE BARS
-# An m1 rail on each side of the transistor takes the gate pads up to a via1
-# above the top device, where it faces no strip end, and m2 goes on up. The
-# via1 is three cuts tall, 0.08 ohm off the G1 network. The rail's inner edge couples to the strip ends: a 0.4 um rail gave 2.1 fF of
-# C(G1, source) a slice, a 0.2 um rail 1.5 fF. Two stage slices therefore
-# share one 0.26 um rail centred on their common edge, reached by m1 stubs
-# from the pads. A stage slice next to another slot keeps a rail of its own,
-# and the dummies, reference and replica, whose gates carry no signal, leave
-# out the rail that would face it, which took 0.7 fF off each such pair.
-# Run down over the transistor the m2 faced the drains, saving 0.1 ohm of
-# the G1 network but adding 1.6 fF of C(D1, G1).
+# An m1 rail on each side of the transistor takes the gate pads up to a via
+# stack above the top device, where it faces no strip end, and the stack
+# lands on the G1 band. The rail's inner edge couples to the strip ends: a
+# 0.4 um rail gave 2.1 fF of C(G1, source) a slice, a 0.2 um rail 1.5 fF.
+# Two stage slices therefore share one 0.26 um rail centred on their common
+# edge, reached by m1 stubs from the pads. A stage slice next to another slot
+# keeps a rail of its own, and the dummies, reference and replica, whose
+# gates carry no signal, leave out the rail that would face it, which took
+# 0.7 fF off each such pair. A shared stack is 0.94 by 1.4 um; at 0.6 by
+# 1.0 um it added 0.12 ohm to the G1 network. An m2 rail run down over the
+# transistor would face the drains, saving 0.1 ohm but adding 1.6 fF of
+# C(D1, G1).
 set rail_lo [expr {$y_res + $fet_lo + $pad_lo}]
 set via_lo [expr {$y_res + $fet_hi}]
-proc gate_rail {x0 x1 via_x0 via_x1} {
+proc gate_rail {x0 x1 via_x0 via_x1 stage} {
     variable rail_lo
     variable via_lo
     variable y_res
     variable tt1
     rect m1 $x0 $rail_lo $x1 $via_lo
-    contact via1 $via_x0 $via_lo $via_x1 [expr {$via_lo + 1.0}]
-    rect m2 $via_x0 $via_lo $via_x1 [expr {$y_res + $tt1}]
+    set via_hi [expr {$via_lo + 1.4}]
+    contact via1 $via_x0 $via_lo $via_x1 $via_hi
+    if {$stage} {
+        contact via2 $via_x0 $via_lo $via_x1 $via_hi
+        contact via3 $via_x0 $via_lo $via_x1 $via_hi
+    } else {
+        rect m2 $via_x0 $via_lo $via_x1 [expr {$y_res + $tt1}]
+    }
 }
 for {set i 0} {$i < $n_slot} {incr i} {
     set cx [slot_x $i]
@@ -302,7 +310,7 @@ for {set i 0} {$i < $n_slot} {incr i} {
         if {$main && [lindex $roles $j] eq "main"} {
             if {$side < 0} continue
             set edge_x [expr {$cx + $hx}]
-            gate_rail [expr {$edge_x - 0.13}] [expr {$edge_x + 0.13}] [expr {$edge_x - 0.3}] [expr {$edge_x + 0.3}]
+            gate_rail [expr {$edge_x - 0.13}] [expr {$edge_x + 0.13}] [expr {$edge_x - 0.47}] [expr {$edge_x + 0.47}] 1
             for {set k 0} {$k < $fet_count} {incr k} {
                 set y [expr {$y_res + $fet_lo + $dev_hy + $k * $dev_pitch}]
                 rect m1 [expr {$edge_x - $hx + $pad_x1 - 0.05}] [expr {$y - $dev_hy + $pad_lo}] \
@@ -312,8 +320,9 @@ for {set i 0} {$i < $n_slot} {incr i} {
             continue
         } else {
             lassign [lsort -real [list [expr {$cx + $side * ($bar_x1 - $rail_w)}] [expr {$cx + $side * $bar_x1}]]] xa xb
-            lassign [lsort -real [list [expr {$cx + $side * $bar_x0}] [expr {$cx + $side * $bar_x1}]]] xc xd
-            gate_rail $xa $xb $xc $xd
+            set stack_w [expr {$main ? 0.4 : $bar_x1 - $bar_x0}]
+            lassign [lsort -real [list [expr {$cx + $side * ($bar_x1 - $stack_w)}] [expr {$cx + $side * $bar_x1}]]] xc xd
+            gate_rail $xa $xb $xc $xd $main
         }
     }
 }
@@ -339,8 +348,8 @@ for {set i 0} {$i < $n_slot} {incr i} {
             # transistor to every drain via, so the bias current leaves the
             # narrow drain bar at once.
             rect m2 [expr {$cx - $drain_w}] $top [expr {$cx + $drain_w}] $band_hi
-            rect m2 [expr {$cx - $bar_x1}] $band_lo [expr {$cx + $bar_x1}] $band_hi
-            contact via2 [expr {$cx - $riser_w + 0.1}] [expr {$band_lo + 0.15}] [expr {$cx + $riser_w - 0.1}] [expr {$band_hi - 0.15}]
+            rect m2 [expr {$cx - $bar_x1}] [expr {$band_lo + 0.3}] [expr {$cx + $bar_x1}] $band_hi   ;# clear of the source bar
+            contact via2 [expr {$cx - $riser_w + 0.1}] [expr {$band_lo + 0.45}] [expr {$cx + $riser_w - 0.1}] [expr {$band_hi - 0.15}]
             foreach y $drain_vias {
                 contact via2 [expr {$cx - $drain_w}] [expr {$y_res + $y - $drain_w}] [expr {$cx + $drain_w}] [expr {$y_res + $y + $drain_w}]
             }
@@ -378,24 +387,9 @@ rect m3 [expr {[slot_x 1] - $hx}] $d1_y0 $width $d1_y1
 rect m3 [slot_x [expr {$n_slot - 2}]] [expr {$y_res + $ry + 0.5}] $width $d1_y1
 
 # G1 BAND
-# m4 over the whole row, on a via stack at the top of the gate bars; the
-# reference and replica pass under it. The m2 and m3 under a full band added
-# their fringe to the substrate, 10 fF of C(G1, VSS). One stack serves the
-# facing gate bars of two stage slices. Its three rows of via2 and via3 take
-# 0.11 ohm off the G1 network against one row, for 1.2 fF of C(G1, VSS).
-set stack_hi [expr {$band_lo + 1.4}]
-for {set i 0} {$i < $n_slot - 1} {incr i} {
-    set left [expr {[lindex $roles $i] eq "main"}]
-    set right [expr {[lindex $roles $i+1] eq "main"}]
-    if {!$left && !$right} continue
-    set edge_x [expr {[slot_x $i] + $hx}]
-    set xa [expr {$left ? $edge_x - $hx + $bar_x1 - 0.4 : $edge_x + $hx - $bar_x1}]
-    set xb [expr {$right ? $edge_x + $hx - $bar_x1 + 0.4 : $edge_x - $hx + $bar_x1}]
-    rect m2 $xa [expr {$band_lo - 0.1}] $xb $stack_hi
-    rect m3 $xa $band_lo $xb $stack_hi
-    contact via2 $xa [expr {$band_lo + 0.05}] $xb [expr {$stack_hi - 0.05}]
-    contact via3 $xa [expr {$band_lo + 0.05}] $xb [expr {$stack_hi - 0.05}]
-}
+# m4 over the whole row, right on the gate bars' via stacks and the top tap
+# row; the reference and replica pass under it. m2 and m3 under a full band
+# had added 10 fF of C(G1, VSS).
 set band_x0 [expr {[slot_x 1] - $bar_x1}]
 set band_x1 [expr {[slot_x [expr {$n_slot - 2}]] + $bar_x1}]
 rect m4 $band_x0 $band_lo $band_x1 $band_hi
@@ -483,12 +477,12 @@ pin VB1 metal3 0 $vb1_lo 2.5 $vb1_hi
 place_turned stage1 stage1_rb1 rb1 [expr {$rb_x0 + $rbx}] $vb1_y
 contact via1 [expr {$rb_x0 + 0.1}] [expr {$vb1_y - 0.25}] [expr {$rb_x0 + 1.9}] [expr {$vb1_y + 0.25}]
 contact via2 [expr {$rb_x0 + 0.1}] [expr {$vb1_y - 0.25}] [expr {$rb_x0 + 1.9}] [expr {$vb1_y + 0.25}]
-set x [expr {$rb_x1 - 1.0}]                     ;# G1 end, down to the band above the gate stacks
-rect m1 [expr {$x - 0.3}] [expr {$band_lo + 1.7}] [expr {$x + 0.3}] $vb1_y
-rect m3 [expr {$x - 0.4}] [expr {$band_lo + 1.7}] [expr {$x + 0.4}] [expr {$band_hi - 0.1}]
-foreach layer {via1 via2 via3} {
-    contact $layer [expr {$x - 0.3}] [expr {$band_lo + 1.8}] [expr {$x + 0.3}] [expr {$band_hi - 0.2}]
-}
+set x [expr {$rb_x1 - 1.0}]                     ;# G1 end, down onto the nearest stack of two stage slices
+set k [expr {round(($x - $row_x0) / $pitch)}]
+while {[lindex $roles $k-1] ne "main" || [lindex $roles $k] ne "main"} {incr k -1}
+set edge_x [expr {$row_x0 + $k * $pitch}]
+rect m1 [expr {$x - 0.3}] [expr {$via_lo + 0.2}] [expr {$x + 0.3}] $vb1_y
+rect m1 [expr {min($x - 0.3, $edge_x)}] [expr {$via_lo + 0.2}] [expr {max($x + 0.3, $edge_x)}] [expr {$via_lo + 1.4}]
 
 # SUPPLY STRAPS
 set vdd_lo [expr {max($cin_hi + $mim_space, $rd_top_lo)}]
