@@ -255,10 +255,10 @@ set lane_w 1.2
 foreach {net i} {REPG1 0 TP 1} {
     set lane($net) [expr {$band_hi + $lane_gap + ($i + 0.5) * $lane_pitch}]
 }
-set vb1_w 4.0                                   ;# m3 and m4 lane for the 362 uA of the reference
-set vb1_lo [expr {$lane(TP) + 1.0 + 0.45}]      ;# 0.4 from the TP port, the lane being wider than 3 um
+set vb1_w 2.0                                   ;# m3 and m4 lane for the 362 uA of the reference
+set vb1_lo [expr {$lane(TP) + 1.0 + 0.3}]       ;# m3 spacing from the TP port
 set vb1_hi [expr {$vb1_lo + $vb1_w}]
-set riser_w [expr {$hx - 0.4}]                  ;# half width of the reference riser, 0.3 clear of the band's m3
+set riser_w [expr {$hx - 0.4}]                  ;# half width of the reference riser, clear of the gate stacks' m3
 
 proc slot_x {i} {
     variable row_x0
