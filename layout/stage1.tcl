@@ -57,8 +57,9 @@ if {$fet_nf == 2} {
             [expr {$finger_x + $poly_half}] [expr {$y + $poly_half}]
         rect li [expr {-$finger_x - $poly_half}] [expr {$y - $cont / 2}] \
             [expr {$finger_x + $poly_half}] [expr {$y + $cont / 2}]
-        rect m1 [expr {-$finger_x - $m1_half}] [expr {$y - $m1_half}] \
-            [expr {$finger_x + $m1_half}] [expr {$y + $m1_half}]
+        # m1 0.06 past the outer contacts, which the narrow gate bars leave open
+        rect m1 [expr {-$finger_x - $cont / 2 - 0.06}] [expr {$y - $m1_half}] \
+            [expr {$finger_x + $cont / 2 + 0.06}] [expr {$y + $m1_half}]
         rect pc [expr {$x - $cont / 2}] [expr {$y - $cont / 2}] [expr {$x + $cont / 2}] [expr {$y + $cont / 2}]
         rect mcon [expr {$x - $cont / 2}] [expr {$y - $cont / 2}] [expr {$x + $cont / 2}] [expr {$y + $cont / 2}]
     }
@@ -132,8 +133,8 @@ set src_y [expr {$dev_hy - $cont / 2 - [dict get $rules diff_surround]}]    ;# s
 set pc_x [expr {$dev_hx - $cont / 2 - [dict get $rules poly_surround]}]     ;# gate contacts from the slice centre
 set dev_pitch [expr {2 * $dev_hy + [dict get $rules diff_spacing]}]
 set fet_h [expr {$fet_count * $dev_pitch - [dict get $rules diff_spacing]}]
-set bar_x0 [expr {$pc_x - $cont / 2 - 0.03}]    ;# gate bars, flush with the generator's m1 pads
-set bar_x1 [expr {$bar_x0 + 0.4}]
+set bar_x1 [expr {$pc_x - $cont / 2 + 0.37}]    ;# gate bars, outer edge 0.4 past the generator's m1 pads
+set bar_x0 [expr {$bar_x1 - 0.26}]              ;# a via1 wide, to keep the bars off the strip ends
 set via_w 0.15                                  ;# half height of a strip via
 set src_x0 [expr {-$hw + 0.03}]                 ;# one source column at the left, the strips' m1 carries the rest
 set src_x1 -0.45
@@ -208,15 +209,10 @@ for {set i 0} {$i < [llength $drains]} {incr i} {
 set src_bottom [expr {[lindex $strips 0 1] + $via_w}]
 
 # gate bars
-# The m2 starts at the top device. Run down over the transistor it faced the
-# drains, saving 0.1 ohm of the G1 network but adding 1.6 fF of C(D1, G1).
-set gate_via_lo [expr {$fet_hi - 0.5}]
-foreach side {-1 1} {
-    lassign [lsort -real [list [expr {$side * $bar_x0}] [expr {$side * $bar_x1}]]] xa xb
-    rect m1 $xa $fet_lo $xb $fet_hi
-    contact via1 $xa $gate_via_lo $xb [expr {$fet_hi - 0.1}]
-    rect m2 $xa $gate_via_lo $xb $tt1
-}
+# They are drawn with the row, where two stage slices share one.
+set rail_w 0.2
+set pad_lo [expr {$fet_nf == 2 ? $dev_hy - $finger_x - $cont / 2 - 0.06 : 0}]   ;# lowest pad m1 above the transistor foot
+set pad_x1 [expr {$pc_x + $cont / 2 + 0.03}]    ;# outer edge of the pad m1
 rect m2 -$drain_w [expr {$d1_lo + 0.1}] $drain_w $drain_top
 
 # source bar, paralleled on m1 below the transistor, and its plate over the resistor
@@ -232,13 +228,17 @@ rect m2 $vss_x0 $strip_lo [expr {$rx - $end_out}] $tb1
 
 # TAP ROWS
 # Neighbouring slices abut into two continuous rows. The bottom row is tied in
-# every slice to the VSS pad below, the top row in the dummies.
+# every slice to the VSS pad below, the top row in the dummies. The top row's
+# li stops short of the gate bars, whose via1 rises over it, and its psd
+# carries on. The li there had added 2 fF of C(G1, VSS).
 foreach layer {psd li} {
     rect $layer -$hx $tb0 $hx $tb1
-    rect $layer -$hx $tt0 $hx $tt1
 }
+rect psd -$hx $tt0 $hx $tt1
+set top_li [expr {$bar_x0 - 0.25}]
+rect li -$top_li $tt0 $top_li $tt1
 contact psc [expr {-$hx + 0.2}] [expr {$tb0 + 0.15}] [expr {$hx - 0.2}] [expr {$tb1 - 0.15}]
-contact psc [expr {-$hx + 0.2}] [expr {$tt0 + 0.15}] [expr {$hx - 0.2}] [expr {$tt1 - 0.15}]
+contact psc [expr {-$top_li + 0.1}] [expr {$tt0 + 0.15}] [expr {$top_li - 0.1}] [expr {$tt1 - 0.15}]
 rect m1 [expr {$vss_x0 - 0.1}] [expr {$tb0 + 0.04}] [expr {$rx - $end_out}] [expr {$tb1 - 0.04}]
 contact mcon $vss_x0 [expr {$tb0 + 0.1}] [expr {$rx - $end_out - 0.1}] [expr {$tb1 - 0.1}]
 contact via1 $vss_x0 [expr {$tb0 + 0.1}] [expr {$rx - $end_out}] [expr {$tb1 - 0.1}]
@@ -274,8 +274,8 @@ set row_x0 [expr {$rd_x0 - $rd_gap - $n_slot * $pitch}]
 set y_res [expr {$strap_h + $strap_gap - $sy0}]
 set d1_y0 [expr {$y_res + $d1_lo}]
 set d1_y1 [expr {$y_res + $d1_hi}]
-set band_lo [expr {$y_res + $tt1}]
-set band_h 2.5
+set band_lo [expr {$y_res + $fet_hi - 0.1}]
+set band_h 1.7
 set band_hi [expr {$band_lo + $band_h}]
 set lane_gap 0.6
 set lane_pitch 2.4                              ;# 2 um ports stacked at the left edge
@@ -283,10 +283,10 @@ set lane_w 1.2
 foreach {net i} {REPG1 0 TP 1} {
     set lane($net) [expr {$band_hi + $lane_gap + ($i + 0.5) * $lane_pitch}]
 }
-set vb1_w 4.0                                   ;# m3 and m4 lane for the 362 uA of the reference
-set vb1_lo [expr {$lane(TP) + 1.0 + 0.45}]      ;# 0.4 from the TP port, the lane being wider than 3 um
+set vb1_w 2.0                                   ;# m3 and m4 lane for the 362 uA of the reference
+set vb1_lo [expr {$lane(TP) + 1.0 + 0.3}]       ;# m3 spacing from the TP port
 set vb1_hi [expr {$vb1_lo + $vb1_w}]
-set riser_w [expr {$hx - 0.4}]                  ;# half width of the reference riser, 0.3 clear of the band's m3
+set riser_w [expr {$hx - 0.4}]                  ;# half width of the reference riser, clear of the gate stacks' m3
 
 proc slot_x {i} {
     variable row_x0
@@ -298,6 +298,61 @@ proc slot_x {i} {
 # SLICE ROW
 for {set i 0} {$i < $n_slot} {incr i} {
     place stage1 stage1_slice slice$i [slot_x $i] $y_res
+}
+
+# GATE BARS
+# An m1 rail on each side of the transistor takes the gate pads up to a via
+# stack above the top device, where it faces no strip end, and the stack
+# lands on the G1 band. The rail's inner edge couples to the strip ends: a
+# 0.4 um rail gave 2.1 fF of C(G1, source) a slice, a 0.2 um rail 1.5 fF.
+# Two stage slices therefore share one 0.26 um rail centred on their common
+# edge, reached by m1 stubs from the pads. A stage slice next to another slot
+# keeps a rail of its own, and the dummies, reference and replica, whose
+# gates carry no signal, leave out the rail that would face it, which took
+# 0.7 fF off each such pair. A shared stack is 0.94 by 1.4 um; at 0.6 by
+# 1.0 um it added 0.12 ohm to the G1 network. An m2 rail run down over the
+# transistor would face the drains, saving 0.1 ohm but adding 1.6 fF of
+# C(D1, G1).
+set rail_lo [expr {$y_res + $fet_lo + $pad_lo}]
+set via_lo [expr {$y_res + $fet_hi}]
+proc gate_rail {x0 x1 via_x0 via_x1 stage} {
+    variable rail_lo
+    variable via_lo
+    variable y_res
+    variable tt1
+    rect m1 $x0 $rail_lo $x1 $via_lo
+    set via_hi [expr {$via_lo + 1.4}]
+    contact via1 $via_x0 $via_lo $via_x1 $via_hi
+    if {$stage} {
+        contact via2 $via_x0 $via_lo $via_x1 $via_hi
+        contact via3 $via_x0 $via_lo $via_x1 $via_hi
+    } else {
+        rect m2 $via_x0 $via_lo $via_x1 [expr {$y_res + $tt1}]
+    }
+}
+for {set i 0} {$i < $n_slot} {incr i} {
+    set cx [slot_x $i]
+    set main [expr {[lindex $roles $i] eq "main"}]
+    foreach side {-1 1} {
+        set j [expr {$i + $side}]
+        if {$main && [lindex $roles $j] eq "main"} {
+            if {$side < 0} continue
+            set edge_x [expr {$cx + $hx}]
+            gate_rail [expr {$edge_x - 0.13}] [expr {$edge_x + 0.13}] [expr {$edge_x - 0.47}] [expr {$edge_x + 0.47}] 1
+            for {set k 0} {$k < $fet_count} {incr k} {
+                set y [expr {$y_res + $fet_lo + $dev_hy + $k * $dev_pitch}]
+                rect m1 [expr {$edge_x - $hx + $pad_x1 - 0.05}] [expr {$y - $dev_hy + $pad_lo}] \
+                    [expr {$edge_x + $hx - $pad_x1 + 0.05}] [expr {$y + $dev_hy - $pad_lo}]
+            }
+        } elseif {!$main && [lindex $roles $j] eq "main"} {
+            continue
+        } else {
+            lassign [lsort -real [list [expr {$cx + $side * ($bar_x1 - $rail_w)}] [expr {$cx + $side * $bar_x1}]]] xa xb
+            set stack_w [expr {$main ? 0.4 : $bar_x1 - $bar_x0}]
+            lassign [lsort -real [list [expr {$cx + $side * ($bar_x1 - $stack_w)}] [expr {$cx + $side * $bar_x1}]]] xc xd
+            gate_rail $xa $xb $xc $xd $main
+        }
+    }
 }
 
 for {set i 0} {$i < $n_slot} {incr i} {
@@ -321,8 +376,8 @@ for {set i 0} {$i < $n_slot} {incr i} {
             # transistor to every drain via, so the bias current leaves the
             # narrow drain bar at once.
             rect m2 [expr {$cx - $drain_w}] $top [expr {$cx + $drain_w}] $band_hi
-            rect m2 [expr {$cx - $bar_x1}] $band_lo [expr {$cx + $bar_x1}] $band_hi
-            contact via2 [expr {$cx - $riser_w + 0.1}] [expr {$band_lo + 0.15}] [expr {$cx + $riser_w - 0.1}] [expr {$band_hi - 0.15}]
+            rect m2 [expr {$cx - $bar_x1}] [expr {$band_lo + 0.3}] [expr {$cx + $bar_x1}] $band_hi   ;# clear of the source bar
+            contact via2 [expr {$cx - $riser_w + 0.1}] [expr {$band_lo + 0.45}] [expr {$cx + $riser_w - 0.1}] [expr {$band_hi - 0.15}]
             foreach y $drain_vias {
                 contact via2 [expr {$cx - $drain_w}] [expr {$y_res + $y - $drain_w}] [expr {$cx + $drain_w}] [expr {$y_res + $y + $drain_w}]
             }
@@ -331,6 +386,7 @@ for {set i 0} {$i < $n_slot} {incr i} {
         rep {
             # gate bars straight up to REPG1, the drain to TP on an m3 riser
             foreach side {-1 1} {
+                if {[lindex $roles $i+$side] eq "main"} continue
                 lassign [lsort -real [list [expr {$cx + $side * $bar_x0}] [expr {$cx + $side * $bar_x1}]]] xa xb
                 rect m2 $xa $band_lo $xb [expr {$lane(REPG1) + $lane_w / 2}]
             }
@@ -359,18 +415,9 @@ rect m3 [expr {[slot_x 1] - $hx}] $d1_y0 $width $d1_y1
 rect m3 [slot_x [expr {$n_slot - 2}]] [expr {$y_res + $ry + 0.5}] $width $d1_y1
 
 # G1 BAND
-# m2 and m3 over each group of stage slices, joined by via arrays, and m4
-# over the whole row; the reference and replica pass under the m4.
-set group_lo [list 1 [expr {$rep_slot + 1}]]
-set group_hi [list [expr {$ref_slot - 1}] [expr {$n_slot - 2}]]
-foreach i0 $group_lo i1 $group_hi {
-    set x0 [expr {[slot_x $i0] - $bar_x1}]
-    set x1 [expr {[slot_x $i1] + $bar_x1}]
-    rect m2 $x0 $band_lo $x1 $band_hi
-    rect m3 $x0 $band_lo $x1 $band_hi
-    contact via2 [expr {$x0 + 0.1}] [expr {$band_lo + 0.1}] [expr {$x1 - 0.1}] [expr {$band_hi - 0.1}]
-    contact via3 [expr {$x0 + 0.1}] [expr {$band_lo + 0.1}] [expr {$x1 - 0.1}] [expr {$band_hi - 0.1}]
-}
+# m4 over the whole row, right on the gate bars' via stacks and the top tap
+# row; the reference and replica pass under it. m2 and m3 under a full band
+# had added 10 fF of C(G1, VSS).
 set band_x0 [expr {[slot_x 1] - $bar_x1}]
 set band_x1 [expr {[slot_x [expr {$n_slot - 2}]] + $bar_x1}]
 rect m4 $band_x0 $band_lo $band_x1 $band_hi
@@ -418,21 +465,35 @@ pin RFIN metal3 0 [expr {$cin_lo + $capy - 1.0}] 2.5 [expr {$cin_lo + $capy + 1.
 # LANES
 # REPG1 and TP on m2. VB1 on m3 and m4 from the port to the reference riser,
 # on m3 alone where a Cin strap crosses. RB1 takes VB1 right of the replica,
-# where the lane carries none of the bias current.
+# where the lane carries none of the bias current. Each lane narrows under a
+# strap, where its width only adds to C(G1, lane).
+proc lane {layer x0 x1 y w narrow} {
+    variable straps
+    rect $layer $x0 [expr {$y - $narrow / 2}] $x1 [expr {$y + $narrow / 2}]
+    set x $x0
+    foreach strap [concat $straps {{1e9 1e9}}] {
+        lassign $strap sx0 sx1
+        set end [expr {min($sx0 - 0.5, $x1)}]
+        if {$end > $x} {
+            rect $layer $x [expr {$y - $w / 2}] $end [expr {$y + $w / 2}]
+        }
+        set x [expr {max($x, $sx1 + 0.5)}]
+    }
+}
 set rep_x [slot_x $rep_slot]
 set ref_x [slot_x $ref_slot]
 set lane_end(REPG1) [expr {$rep_x + $bar_x1}]
 set lane_end(TP) [expr {$rep_x + $drain_w + 0.05}]
 foreach net {REPG1 TP} {
     set y $lane($net)
-    rect m2 0 [expr {$y - $lane_w / 2}] $lane_end($net) [expr {$y + $lane_w / 2}]
+    lane m2 0 $lane_end($net) $y $lane_w 0.5
     contact via2 0.3 [expr {$y - 0.45}] 2.2 [expr {$y + 0.45}]
     pin $net metal3 0 [expr {$y - 1.0}] 2.5 [expr {$y + 1.0}]
 }
 set rb_x0 [expr {$rep_x + $hx + 0.5}]
 set rb_x1 [expr {$rb_x0 + 2 * $rbx}]
 set vb1_y [expr {($vb1_lo + $vb1_hi) / 2}]
-rect m3 0 $vb1_lo [expr {$ref_x + $riser_w}] $vb1_hi
+lane m3 0 [expr {$ref_x + $riser_w}] $vb1_y $vb1_w 1.0
 rect m3 $ref_x [expr {$vb1_y - 0.6}] [expr {$rb_x0 + 2.0}] [expr {$vb1_y + 0.6}]
 set x 0
 foreach strap [concat $straps {{1e9 1e9}}] {
@@ -450,9 +511,12 @@ pin VB1 metal3 0 $vb1_lo 2.5 $vb1_hi
 place_turned stage1 stage1_rb1 rb1 [expr {$rb_x0 + $rbx}] $vb1_y
 contact via1 [expr {$rb_x0 + 0.1}] [expr {$vb1_y - 0.25}] [expr {$rb_x0 + 1.9}] [expr {$vb1_y + 0.25}]
 contact via2 [expr {$rb_x0 + 0.1}] [expr {$vb1_y - 0.25}] [expr {$rb_x0 + 1.9}] [expr {$vb1_y + 0.25}]
-set x [expr {$rb_x1 - 1.0}]
-rect m1 [expr {$x - 0.3}] [expr {$band_lo + 0.1}] [expr {$x + 0.3}] $vb1_y
-contact via1 [expr {$x - 0.3}] [expr {$band_lo + 0.2}] [expr {$x + 0.3}] [expr {$band_hi - 0.2}]
+set x [expr {$rb_x1 - 1.0}]                     ;# G1 end, down onto the nearest stack of two stage slices
+set k [expr {round(($x - $row_x0) / $pitch)}]
+while {[lindex $roles $k-1] ne "main" || [lindex $roles $k] ne "main"} {incr k -1}
+set edge_x [expr {$row_x0 + $k * $pitch}]
+rect m1 [expr {$x - 0.3}] [expr {$via_lo + 0.2}] [expr {$x + 0.3}] $vb1_y
+rect m1 [expr {min($x - 0.3, $edge_x)}] [expr {$via_lo + 0.2}] [expr {max($x + 0.3, $edge_x)}] [expr {$via_lo + 1.4}]
 
 # SUPPLY STRAPS
 set vdd_lo [expr {max($cin_hi + $mim_space, $rd_top_lo)}]
