@@ -47,8 +47,8 @@ xu19 D1 G1 VSS stage1_unit
 xu20 D1 G1 VSS stage1_unit
 
 * DRAIN LOAD
-xrd VDD D1 sky130_fd_pr__res_generic_po w=16 l=37.1
-+ r={2*rcp1/44+sw_rp1/15.93}                      ; 122 ohm puts D1 at 0.9 V at tt, 16 um wide for 7.5 mA
+xrd VDD D1 sky130_fd_pr__res_generic_po w=16 l=36.3
++ r={2*rcp1/44+sw_rp1/15.93}                      ; 120 ohm puts D1 just above 0.9 V at tt, 16 um wide for 7.5 mA
 
 * REFERENCE AND REPLICA
 xref VB1 VB1 VSS stage1_unit                          ; diode slice, the bias forces ID1/20 into it

@@ -2,13 +2,13 @@ namespace eval stage1 {
 
 # SIZES
 set fet_w 3.0                                   ;# per finger, 24 um over 8
-set fet_l 0.22
+set fet_l 0.23
 set fet_nf 2                                    ;# fingers of one generated device, 1 or 2
 set fet_count [expr {8 / $fet_nf}]              ;# generated devices in a slice
 set res_w 12
 set res_l 1.65                                  ;# the generator's least length
 set rd_w 16
-set rd_l 37.1
+set rd_l 36.3
 set rb_l 21
 set cin_side 28
 
