@@ -6,7 +6,7 @@
 namespace eval fbnet {
 
 set rf1_w 8
-set rf1_l 23.99
+set rf1_l 22.4
 set end_gap 0.5    ;# contacts 0.5 um from the body, as the schematic's estimate assumes
 
 device fbnet_rf1 sky130_fd_pr__res_generic_po [list w $rf1_w l $rf1_l guard 0 res_to_endcont $end_gap]
