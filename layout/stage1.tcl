@@ -130,8 +130,16 @@ set rs_end_in [expr {$end_in + $row_pitch}]     ;# RS1's strips, over both conta
 set hw [expr {$fet_w / 2}]
 set src_y [expr {$dev_hy - $cont / 2 - [dict get $rules diff_surround]}]    ;# source strips from a device centre
 set pc_x [expr {$dev_hx - $cont / 2 - [dict get $rules poly_surround]}]     ;# gate contacts from the slice centre
-set dev_pitch [expr {2 * $dev_hy + [dict get $rules diff_spacing]}]
-set fet_h [expr {$fet_count * $dev_pitch - [dict get $rules diff_spacing]}]
+set tap_after {0 1 2}                           ;# devices with a tap row right above them
+set inner_tap_w 0.29                            ;# one contact row, 0.06 past the cuts
+set inner_gap [expr {$inner_tap_w + 2 * 0.27}]  ;# diff/tap.3 to the source strips on each side
+set dev_offsets {}
+set y $dev_hy
+for {set k 0} {$k < $fet_count} {incr k} {
+    lappend dev_offsets $y
+    set y [expr {$y + 2 * $dev_hy + ($k in $tap_after ? $inner_gap : [dict get $rules diff_spacing])}]
+}
+set fet_h [expr {[lindex $dev_offsets end] + $dev_hy}]
 set bar_x0 [expr {$pc_x - $cont / 2 - 0.03}]    ;# gate bars, flush with the generator's m1 pads
 set bar_x1 [expr {$bar_x0 + 0.4}]
 set via_w 0.15                                  ;# half height of a strip via
@@ -142,9 +150,10 @@ set drain_w 0.16                                ;# half width of the drain bar
 # SLICE
 # From the bottom: the source resistor, turned so that its end strips run up
 # the slice (source end left, VSS end right), a tap row, the lane where the
-# block's D1 strap crosses, the transistor and a second tap row. The sources
-# leave downwards on an m2 bar into a plate over the resistor, the drain on a
-# narrow m2 bar at the centre, and the gate bars upwards on m2.
+# block's D1 strap crosses, the transistor with a tap row between each two of
+# its devices, and a last tap row. The sources leave downwards on an m2 bar
+# into a plate over the resistor, the drain on a narrow m2 bar at the centre,
+# and the gate bars upwards on m2.
 set res_space 0.5                               ;# poly spacing between neighbouring resistors
 set tap_w 0.6
 set tap_gap 0.4                                 ;# tap row to diffusion
@@ -169,7 +178,7 @@ set strip_hi [expr {$ry - $end_out}]
 place_turned stage1_slice stage1_slice_res res 0 0
 set strips {}
 for {set k 0} {$k < $fet_count} {incr k} {
-    set yc [expr {$fet_lo + $dev_hy + $k * $dev_pitch}]
+    set yc [expr {$fet_lo + [lindex $dev_offsets $k]}]
     place_turned stage1_slice stage1_slice_fet fet$k 0 $yc
     for {set j 0} {$j <= $fet_nf} {incr j} {
         set kind [expr {($j + $k * $fet_nf) % 2 ? "drain" : "source"}]
@@ -231,8 +240,12 @@ contact via1 [expr {$rx - $rs_end_in}] $strip_lo [expr {$rx - $end_out}] $strip_
 rect m2 $vss_x0 $strip_lo [expr {$rx - $end_out}] $tb1
 
 # TAP ROWS
-# Neighbouring slices abut into two continuous rows. The bottom row is tied in
-# every slice to the VSS pad below, the top row in the dummies.
+# Neighbouring slices abut into continuous rows: one below the D1 lane, one
+# above the transistor and one in each widened gap between its devices, so
+# that no device's bulk is more than a gap from a tap. The bottom row is tied
+# in every slice to the VSS pad below. The others are tied in every slice to
+# an m2 line up the slice from that pad, right of the drain bar, since an li
+# row carries nothing from one end of the block to the other.
 foreach layer {psd li} {
     rect $layer -$hx $tb0 $hx $tb1
     rect $layer -$hx $tt0 $hx $tt1
@@ -242,6 +255,22 @@ contact psc [expr {-$hx + 0.2}] [expr {$tt0 + 0.15}] [expr {$hx - 0.2}] [expr {$
 rect m1 [expr {$vss_x0 - 0.1}] [expr {$tb0 + 0.04}] [expr {$rx - $end_out}] [expr {$tb1 - 0.04}]
 contact mcon $vss_x0 [expr {$tb0 + 0.1}] [expr {$rx - $end_out - 0.1}] [expr {$tb1 - 0.1}]
 contact via1 $vss_x0 [expr {$tb0 + 0.1}] [expr {$rx - $end_out}] [expr {$tb1 - 0.1}]
+
+set tie_x0 1.0                                  ;# 0.84 clear of the drain bar
+set tie_x1 [expr {$bar_x0 - 0.21}]
+set ties [list [expr {$tt0 + 0.25}]]
+foreach k $tap_after {
+    set y [expr {$fet_lo + [lindex $dev_offsets $k] + $dev_hy + $inner_gap / 2}]
+    lappend ties $y
+    rect psd -$hx [expr {$y - $inner_tap_w / 2}] $hx [expr {$y + $inner_tap_w / 2}]
+    contact psc [expr {-$hx + 0.2}] [expr {$y - $cont / 2}] [expr {$hx - 0.2}] [expr {$y + $cont / 2}]
+    rect li -$hx [expr {$y - 0.15}] $hx [expr {$y + 0.15}]
+}
+foreach y $ties {
+    contact mcon $tie_x0 [expr {$y - 0.15}] $tie_x1 [expr {$y + 0.15}]
+    contact via1 $tie_x0 [expr {$y - 0.15}] $tie_x1 [expr {$y + 0.15}]
+}
+rect m2 $tie_x0 $tb0 $tie_x1 [expr {$tt0 + 0.4}]   ;# stops 0.2 short of the G1 band
 save stage1_slice
 
 lassign [cell_bbox stage1_slice] sx0 sy0 sx1 sy1
@@ -345,9 +374,6 @@ for {set i 0} {$i < $n_slot} {incr i} {
             rect m2 [expr {$cx - $rx + $end_out}] [expr {$y_res + $strip_lo}] $vss_x1 [expr {$y_res + $tb1}]
             rect m2 [expr {$cx - $drain_w}] [expr {$y_res + $tb1}] [expr {$cx + $drain_w}] $top
             rect m2 [expr {$cx - $bar_x1}] [expr {$y_res + $tt0}] [expr {$cx + $bar_x1}] [expr {$y_res + $tt1}]
-            rect m1 [expr {$cx - 1.1}] [expr {$y_res + $tt0 + 0.04}] [expr {$cx + 1.1}] [expr {$y_res + $tt1 - 0.04}]
-            contact mcon [expr {$cx - 1.0}] [expr {$y_res + $tt0 + 0.1}] [expr {$cx + 1.0}] [expr {$y_res + $tt1 - 0.1}]
-            contact via1 [expr {$cx - 1.0}] [expr {$y_res + $tt0 + 0.1}] [expr {$cx + 1.0}] [expr {$y_res + $tt1 - 0.1}]
         }
     }
 }
