@@ -131,7 +131,7 @@ set hw [expr {$fet_w / 2}]
 set src_y [expr {$dev_hy - $cont / 2 - [dict get $rules diff_surround]}]    ;# source strips from a device centre
 set pc_x [expr {$dev_hx - $cont / 2 - [dict get $rules poly_surround]}]     ;# gate contacts from the slice centre
 set tap_after {0 1 2}                           ;# devices with a tap row right above them
-set inner_tap_w 0.29                            ;# one contact row, 0.06 past the cuts
+set inner_tap_w 0.25                            ;# one contact row, 0.04 past the cuts
 set inner_gap [expr {$inner_tap_w + 2 * 0.27}]  ;# diff/tap.3 to the source strips on each side
 set dev_offsets {}
 set y $dev_hy
@@ -156,7 +156,7 @@ set drain_w 0.16                                ;# half width of the drain bar
 # and the gate bars upwards on m2.
 set res_space 0.5                               ;# poly spacing between neighbouring resistors
 set tap_w 0.6
-set tap_gap 0.4                                 ;# tap row to diffusion
+set tap_gap 0.27                                ;# tap row to diffusion
 set res_tap_gap 0.6                             ;# poly resistor to tap
 set d1_h 1.2                                    ;# D1 strap, 7 mA at its RD end
 set d1_gap 0.3                                  ;# strap to tap row
