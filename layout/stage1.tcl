@@ -240,12 +240,13 @@ contact via1 [expr {$rx - $rs_end_in}] $strip_lo [expr {$rx - $end_out}] $strip_
 rect m2 $vss_x0 $strip_lo [expr {$rx - $end_out}] $tb1
 
 # TAP ROWS
-# Neighbouring slices abut into continuous rows: one below the D1 lane, one
-# above the transistor and one in each widened gap between its devices, so
-# that no device's bulk is more than a gap from a tap. The bottom row is tied
-# in every slice to the VSS pad below. The others are tied in every slice to
-# an m2 line up the slice from that pad, right of the drain bar, since an li
-# row carries nothing from one end of the block to the other.
+# One row below the D1 lane, one above the transistor and one in each
+# widened gap between its devices, so that every device has a tap beside it.
+# The bottom and top rows abut into continuous rows. The bottom row is tied in
+# every slice to the VSS pad below, the top row in the dummies and the
+# reference. The inner rows stop short of the gate bars, where they added
+# 5 fF to G1, and each is tied in every slice to a VSS line drawn with the
+# slice row.
 foreach layer {psd li} {
     rect $layer -$hx $tb0 $hx $tb1
     rect $layer -$hx $tt0 $hx $tt1
@@ -258,19 +259,17 @@ contact via1 $vss_x0 [expr {$tb0 + 0.1}] [expr {$rx - $end_out}] [expr {$tb1 - 0
 
 set tie_x0 1.0                                  ;# 0.84 clear of the drain bar
 set tie_x1 [expr {$bar_x0 - 0.21}]
-set ties [list [expr {$tt0 + 0.25}]]
+set tie_top [expr {$tt0 + 0.25}]
+set ties {}
 foreach k $tap_after {
     set y [expr {$fet_lo + [lindex $dev_offsets $k] + $dev_hy + $inner_gap / 2}]
     lappend ties $y
-    rect psd -$hx [expr {$y - $inner_tap_w / 2}] $hx [expr {$y + $inner_tap_w / 2}]
-    contact psc [expr {-$hx + 0.2}] [expr {$y - $cont / 2}] [expr {$hx - 0.2}] [expr {$y + $cont / 2}]
-    rect li -$hx [expr {$y - 0.15}] $hx [expr {$y + 0.15}]
-}
-foreach y $ties {
+    rect psd -$tie_x1 [expr {$y - $inner_tap_w / 2}] $tie_x1 [expr {$y + $inner_tap_w / 2}]
+    contact psc [expr {-$tie_x1 + 0.12}] [expr {$y - $cont / 2}] [expr {$tie_x1 - 0.12}] [expr {$y + $cont / 2}]
+    rect li -$tie_x1 [expr {$y - 0.15}] $tie_x1 [expr {$y + 0.15}]
     contact mcon $tie_x0 [expr {$y - 0.15}] $tie_x1 [expr {$y + 0.15}]
     contact via1 $tie_x0 [expr {$y - 0.15}] $tie_x1 [expr {$y + 0.15}]
 }
-rect m2 $tie_x0 $tb0 $tie_x1 [expr {$tt0 + 0.4}]   ;# stops 0.2 short of the G1 band
 save stage1_slice
 
 lassign [cell_bbox stage1_slice] sx0 sy0 sx1 sy1
@@ -339,6 +338,32 @@ for {set i 0} {$i < $n_slot} {incr i} {
     rect m3 [expr {$cx + $vss_x0}] 0 $vss_x1 [expr {$y_res + $ry}]
     contact via2 [expr {$cx + $vss_x0 + 0.1}] [expr {$strap_mid + 0.3}] [expr {$vss_x1 - 0.1}] [expr {$y_res + $ry - 0.1}]
 
+    # VSS line to the inner tap rows
+    # In the stage slices it crosses the D1 strap on m1, runs over the first
+    # device on m2 and climbs to m4 for the rest. An m2 line the whole way up
+    # added 15 fF to D1 and 9 fF to G1, this one 7 and 3. The dummies and the
+    # reference take the m2 line, which also ties their top row.
+    set line_x0 [expr {$cx + $tie_x0}]
+    set line_x1 [expr {$cx + $tie_x1}]
+    if {$role in {ref dummy}} {
+        rect m2 $line_x0 [expr {$y_res + $tb0}] $line_x1 [expr {$y_res + $tie_top + 0.15}]   ;# 0.2 short of the G1 band
+        if {$role eq "ref"} {
+            contact mcon $line_x0 [expr {$y_res + $tie_top - 0.15}] $line_x1 [expr {$y_res + $tie_top + 0.15}]
+            contact via1 $line_x0 [expr {$y_res + $tie_top - 0.15}] $line_x1 [expr {$y_res + $tie_top + 0.15}]
+        }
+    } else {
+        set cross_hi [expr {$y_res + $fet_lo - 0.15}]
+        rect m1 $line_x0 [expr {$y_res + $tb0 + 0.04}] $line_x1 $cross_hi
+        contact via1 $line_x0 [expr {$cross_hi - 0.3}] $line_x1 $cross_hi
+        rect m2 $line_x0 [expr {$cross_hi - 0.3}] $line_x1 [expr {$y_res + [lindex $ties 0] + 0.15}]
+        rect m4 $line_x0 [expr {$y_res + [lindex $ties 0] - 0.17}] $line_x1 [expr {$y_res + [lindex $ties end] + 0.17}]
+        foreach y $ties {
+            contact via2 $line_x0 [expr {$y_res + $y - 0.15}] $line_x1 [expr {$y_res + $y + 0.15}]
+            contact via3 $line_x0 [expr {$y_res + $y - 0.17}] $line_x1 [expr {$y_res + $y + 0.17}]
+            rect m3 [expr {$line_x1 - 0.75}] [expr {$y_res + $y - 0.17}] $line_x1 [expr {$y_res + $y + 0.17}]   ;# met3.6 area
+        }
+    }
+
     set top [expr {$y_res + $drain_top}]
     switch $role {
         main {
@@ -374,6 +399,9 @@ for {set i 0} {$i < $n_slot} {incr i} {
             rect m2 [expr {$cx - $rx + $end_out}] [expr {$y_res + $strip_lo}] $vss_x1 [expr {$y_res + $tb1}]
             rect m2 [expr {$cx - $drain_w}] [expr {$y_res + $tb1}] [expr {$cx + $drain_w}] $top
             rect m2 [expr {$cx - $bar_x1}] [expr {$y_res + $tt0}] [expr {$cx + $bar_x1}] [expr {$y_res + $tt1}]
+            rect m1 [expr {$cx - 1.1}] [expr {$y_res + $tt0 + 0.04}] [expr {$cx + 1.1}] [expr {$y_res + $tt1 - 0.04}]
+            contact mcon [expr {$cx - 1.0}] [expr {$y_res + $tt0 + 0.1}] [expr {$cx + 1.0}] [expr {$y_res + $tt1 - 0.1}]
+            contact via1 [expr {$cx - 1.0}] [expr {$y_res + $tt0 + 0.1}] [expr {$cx + 1.0}] [expr {$y_res + $tt1 - 0.1}]
         }
     }
 }
