@@ -339,10 +339,10 @@ for {set i 0} {$i < $n_slot} {incr i} {
     contact via2 [expr {$cx + $vss_x0 + 0.1}] [expr {$strap_mid + 0.3}] [expr {$vss_x1 - 0.1}] [expr {$y_res + $ry - 0.1}]
 
     # VSS line to the inner tap rows
-    # In the stage slices it crosses the D1 strap on m1, runs over the first
-    # device on m2 and climbs to m4 for the rest. An m2 line the whole way up
-    # added 15 fF to D1 and 9 fF to G1, this one 7 and 3. The dummies and the
-    # reference take the m2 line, which also ties their top row.
+    # In the stage slices it crosses the D1 strap on m1 and climbs to m4 just
+    # below the transistor. An m2 line the whole way up added 15 fF to D1 and
+    # 9 fF to G1, this one 5 and 3. The dummies and the reference take the m2
+    # line, which also ties their top row.
     set line_x0 [expr {$cx + $tie_x0}]
     set line_x1 [expr {$cx + $tie_x1}]
     if {$role in {ref dummy}} {
@@ -353,10 +353,13 @@ for {set i 0} {$i < $n_slot} {incr i} {
         }
     } else {
         set cross_hi [expr {$y_res + $fet_lo - 0.15}]
-        rect m1 $line_x0 [expr {$y_res + $tb0 + 0.04}] $line_x1 $cross_hi
-        contact via1 $line_x0 [expr {$cross_hi - 0.3}] $line_x1 $cross_hi
-        rect m2 $line_x0 [expr {$cross_hi - 0.3}] $line_x1 [expr {$y_res + [lindex $ties 0] + 0.15}]
-        rect m4 $line_x0 [expr {$y_res + [lindex $ties 0] - 0.17}] $line_x1 [expr {$y_res + [lindex $ties end] + 0.17}]
+        rect m1 $line_x0 [expr {$y_res + $tb0 + 0.04}] $line_x1 [expr {$cross_hi - 0.5}]
+        contact via1 $line_x0 [expr {$cross_hi - 0.8}] $line_x1 [expr {$cross_hi - 0.5}]
+        rect m2 $line_x0 [expr {$cross_hi - 0.8}] $line_x1 $cross_hi
+        contact via2 $line_x0 [expr {$cross_hi - 0.4}] $line_x1 $cross_hi
+        contact via3 $line_x0 [expr {$cross_hi - 0.4}] $line_x1 $cross_hi
+        rect m3 [expr {$line_x1 - 0.65}] [expr {$cross_hi - 0.4}] $line_x1 $cross_hi   ;# met3.6 area
+        rect m4 $line_x0 [expr {$cross_hi - 0.4}] $line_x1 [expr {$y_res + [lindex $ties end] + 0.17}]
         foreach y $ties {
             contact via2 $line_x0 [expr {$y_res + $y - 0.15}] $line_x1 [expr {$y_res + $y + 0.15}]
             contact via3 $line_x0 [expr {$y_res + $y - 0.17}] $line_x1 [expr {$y_res + $y + 0.17}]
