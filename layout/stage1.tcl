@@ -131,8 +131,16 @@ set rs_end_in [expr {$end_in + $row_pitch}]     ;# RS1's strips, over both conta
 set hw [expr {$fet_w / 2}]
 set src_y [expr {$dev_hy - $cont / 2 - [dict get $rules diff_surround]}]    ;# source strips from a device centre
 set pc_x [expr {$dev_hx - $cont / 2 - [dict get $rules poly_surround]}]     ;# gate contacts from the slice centre
-set dev_pitch [expr {2 * $dev_hy + [dict get $rules diff_spacing]}]
-set fet_h [expr {$fet_count * $dev_pitch - [dict get $rules diff_spacing]}]
+set tap_after {0 1 2}                           ;# devices with a tap row right above them
+set inner_tap_w 0.25                            ;# one contact row, 0.04 past the cuts
+set inner_gap [expr {$inner_tap_w + 2 * 0.27}]  ;# diff/tap.3 to the source strips on each side
+set dev_offsets {}
+set y $dev_hy
+for {set k 0} {$k < $fet_count} {incr k} {
+    lappend dev_offsets $y
+    set y [expr {$y + 2 * $dev_hy + ($k in $tap_after ? $inner_gap : [dict get $rules diff_spacing])}]
+}
+set fet_h [expr {[lindex $dev_offsets end] + $dev_hy}]
 set bar_x1 [expr {$pc_x - $cont / 2 + 0.37}]    ;# gate bars, outer edge 0.4 past the generator's m1 pads
 set bar_x0 [expr {$bar_x1 - 0.26}]              ;# a via1 wide, to keep the bars off the strip ends
 set via_w 0.15                                  ;# half height of a strip via
@@ -143,12 +151,13 @@ set drain_w 0.16                                ;# half width of the drain bar
 # SLICE
 # From the bottom: the source resistor, turned so that its end strips run up
 # the slice (source end left, VSS end right), a tap row, the lane where the
-# block's D1 strap crosses, the transistor and a second tap row. The sources
-# leave downwards on an m2 bar into a plate over the resistor, the drain on a
-# narrow m2 bar at the centre, and the gate bars upwards on m2.
+# block's D1 strap crosses, the transistor with a tap row between each two of
+# its devices, and a last tap row. The sources leave downwards on an m2 bar
+# into a plate over the resistor, the drain on a narrow m2 bar at the centre,
+# and the gate bars upwards on m2.
 set res_space 0.5                               ;# poly spacing between neighbouring resistors
 set tap_w 0.6
-set tap_gap 0.4                                 ;# tap row to diffusion
+set tap_gap 0.27                                ;# tap row to diffusion
 set res_tap_gap 0.6                             ;# poly resistor to tap
 set d1_h 1.2                                    ;# D1 strap, 7 mA at its RD end
 set d1_gap 0.3                                  ;# strap to tap row
@@ -170,7 +179,7 @@ set strip_hi [expr {$ry - $end_out}]
 place_turned stage1_slice stage1_slice_res res 0 0
 set strips {}
 for {set k 0} {$k < $fet_count} {incr k} {
-    set yc [expr {$fet_lo + $dev_hy + $k * $dev_pitch}]
+    set yc [expr {$fet_lo + [lindex $dev_offsets $k]}]
     place_turned stage1_slice stage1_slice_fet fet$k 0 $yc
     for {set j 0} {$j <= $fet_nf} {incr j} {
         set kind [expr {($j + $k * $fet_nf) % 2 ? "drain" : "source"}]
@@ -227,10 +236,15 @@ contact via1 [expr {$rx - $rs_end_in}] $strip_lo [expr {$rx - $end_out}] $strip_
 rect m2 $vss_x0 $strip_lo [expr {$rx - $end_out}] $tb1
 
 # TAP ROWS
-# Neighbouring slices abut into two continuous rows. The bottom row is tied in
-# every slice to the VSS pad below, the top row in the dummies. The top row's
-# li stops short of the gate bars, whose via1 rises over it, and its psd
-# carries on. The li there had added 2 fF of C(G1, VSS).
+# One row below the D1 lane, one above the transistor and one in each
+# widened gap between its devices, so that every device has a tap beside it.
+# The bottom and top rows abut into continuous rows. The bottom row is tied in
+# every slice to the VSS pad below, the top row in the dummies and the
+# reference. The top row's li stops short of the gate bars, whose via stacks
+# rise over it, and its psd carries on. The li there had added 2 fF of
+# C(G1, VSS). The inner rows stop short of the gate rails and pads, where
+# they had added 5 fF to G1, and each is tied in every slice to a VSS line
+# drawn with the slice row.
 foreach layer {psd li} {
     rect $layer -$hx $tb0 $hx $tb1
 }
@@ -242,6 +256,20 @@ contact psc [expr {-$top_li + 0.1}] [expr {$tt0 + 0.15}] [expr {$top_li - 0.1}] 
 rect m1 [expr {$vss_x0 - 0.1}] [expr {$tb0 + 0.04}] [expr {$rx - $end_out}] [expr {$tb1 - 0.04}]
 contact mcon $vss_x0 [expr {$tb0 + 0.1}] [expr {$rx - $end_out - 0.1}] [expr {$tb1 - 0.1}]
 contact via1 $vss_x0 [expr {$tb0 + 0.1}] [expr {$rx - $end_out}] [expr {$tb1 - 0.1}]
+
+set tie_x0 1.0                                  ;# 0.84 clear of the drain bar
+set tie_x1 [expr {$tie_x0 + 0.45}]              ;# one cut wide, as two cuts in 0.59 um lack the via1 enclosure
+set tie_top [expr {$tt0 + 0.25}]
+set ties {}
+foreach k $tap_after {
+    set y [expr {$fet_lo + [lindex $dev_offsets $k] + $dev_hy + $inner_gap / 2}]
+    lappend ties $y
+    rect psd -$tie_x1 [expr {$y - $inner_tap_w / 2}] $tie_x1 [expr {$y + $inner_tap_w / 2}]
+    contact psc [expr {-$tie_x1 + 0.12}] [expr {$y - $cont / 2}] [expr {$tie_x1 - 0.12}] [expr {$y + $cont / 2}]
+    rect li -$tie_x1 [expr {$y - 0.15}] $tie_x1 [expr {$y + 0.15}]
+    contact mcon $tie_x0 [expr {$y - 0.15}] $tie_x1 [expr {$y + 0.15}]
+    contact via1 $tie_x0 [expr {$y - 0.15}] $tie_x1 [expr {$y + 0.15}]
+}
 save stage1_slice
 
 lassign [cell_bbox stage1_slice] sx0 sy0 sx1 sy1
@@ -340,7 +368,7 @@ for {set i 0} {$i < $n_slot} {incr i} {
             set edge_x [expr {$cx + $hx}]
             gate_rail [expr {$edge_x - 0.13}] [expr {$edge_x + 0.13}] [expr {$edge_x - 0.47}] [expr {$edge_x + 0.47}] 1
             for {set k 0} {$k < $fet_count} {incr k} {
-                set y [expr {$y_res + $fet_lo + $dev_hy + $k * $dev_pitch}]
+                set y [expr {$y_res + $fet_lo + [lindex $dev_offsets $k]}]
                 rect m1 [expr {$edge_x - $hx + $pad_x1 - 0.05}] [expr {$y - $dev_hy + $pad_lo}] \
                     [expr {$edge_x + $hx - $pad_x1 + 0.05}] [expr {$y + $dev_hy - $pad_lo}]
             }
@@ -365,19 +393,49 @@ for {set i 0} {$i < $n_slot} {incr i} {
     rect m3 [expr {$cx + $vss_x0}] 0 $vss_x1 [expr {$y_res + $ry}]
     contact via2 [expr {$cx + $vss_x0 + 0.1}] [expr {$strap_mid + 0.3}] [expr {$vss_x1 - 0.1}] [expr {$y_res + $ry - 0.1}]
 
+    # VSS line to the inner tap rows
+    # In the stage slices it crosses the D1 strap on m1 and climbs to m4 just
+    # below the transistor. An m2 line the whole way up added 15 fF to D1 and
+    # 9 fF to G1, this one 5 and 3. The dummies and the reference take the m2
+    # line, which also ties their top row.
+    set line_x0 [expr {$cx + $tie_x0}]
+    set line_x1 [expr {$cx + $tie_x1}]
+    if {$role in {ref dummy}} {
+        rect m2 $line_x0 [expr {$y_res + $tb0}] $line_x1 [expr {$y_res + $tie_top + 0.15}]   ;# up to the top row's tie
+        if {$role eq "ref"} {
+            contact mcon $line_x0 [expr {$y_res + $tie_top - 0.15}] $line_x1 [expr {$y_res + $tie_top + 0.15}]
+            contact via1 $line_x0 [expr {$y_res + $tie_top - 0.15}] $line_x1 [expr {$y_res + $tie_top + 0.15}]
+        }
+    } else {
+        set cross_hi [expr {$y_res + $fet_lo - 0.15}]
+        rect m1 $line_x0 [expr {$y_res + $tb0 + 0.04}] $line_x1 [expr {$cross_hi - 0.5}]
+        contact via1 $line_x0 [expr {$cross_hi - 0.8}] $line_x1 [expr {$cross_hi - 0.5}]
+        rect m2 $line_x0 [expr {$cross_hi - 0.8}] $line_x1 $cross_hi
+        contact via2 $line_x0 [expr {$cross_hi - 0.4}] $line_x1 $cross_hi
+        contact via3 $line_x0 [expr {$cross_hi - 0.4}] $line_x1 $cross_hi
+        rect m3 [expr {$line_x1 - 0.65}] [expr {$cross_hi - 0.4}] $line_x1 $cross_hi   ;# met3.6 area
+        rect m4 $line_x0 [expr {$cross_hi - 0.4}] $line_x1 [expr {$y_res + [lindex $ties end] + 0.17}]
+        foreach y $ties {
+            contact via2 $line_x0 [expr {$y_res + $y - 0.15}] $line_x1 [expr {$y_res + $y + 0.15}]
+            contact via3 $line_x0 [expr {$y_res + $y - 0.17}] $line_x1 [expr {$y_res + $y + 0.17}]
+            rect m3 [expr {$line_x1 - 0.75}] [expr {$y_res + $y - 0.17}] $line_x1 [expr {$y_res + $y + 0.17}]   ;# met3.6 area
+        }
+    }
+
     set top [expr {$y_res + $drain_top}]
     switch $role {
         main {
             contact via2 [expr {$cx - $drain_w}] [expr {$d1_y0 + 0.15}] [expr {$cx + $drain_w}] [expr {$d1_y1 - 0.15}]
         }
         ref {
-            # Diode: gate bars and drain join in the band gap, and a wide m3
-            # riser takes them up to VB1. The riser runs on down over the
-            # transistor to every drain via, so the bias current leaves the
-            # narrow drain bar at once.
+            # Diode: the gate rail and the drain join on m2 above the VSS
+            # line's tie on the top row, and a wide m3 riser takes them up to
+            # VB1. The riser runs on down over the transistor to every drain
+            # via, so the bias current leaves the narrow drain bar at once.
             rect m2 [expr {$cx - $drain_w}] $top [expr {$cx + $drain_w}] $band_hi
-            rect m2 [expr {$cx - $bar_x1}] [expr {$band_lo + 0.3}] [expr {$cx + $bar_x1}] $band_hi   ;# clear of the source bar
-            contact via2 [expr {$cx - $riser_w + 0.1}] [expr {$band_lo + 0.45}] [expr {$cx + $riser_w - 0.1}] [expr {$band_hi - 0.15}]
+            set join_lo [expr {$y_res + $tie_top + 0.29}]   ;# m2 spacing above the VSS line
+            rect m2 [expr {$cx - $bar_x1}] $join_lo [expr {$cx + $bar_x1}] $band_hi
+            contact via2 [expr {$cx - $riser_w + 0.1}] [expr {$join_lo + 0.15}] [expr {$cx + $riser_w - 0.1}] [expr {$band_hi - 0.15}]
             foreach y $drain_vias {
                 contact via2 [expr {$cx - $drain_w}] [expr {$y_res + $y - $drain_w}] [expr {$cx + $drain_w}] [expr {$y_res + $y + $drain_w}]
             }
