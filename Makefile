@@ -68,16 +68,18 @@ crossings: setup layout
 # SCHEMATIC COLUMN, OUTSIDE CI
 # Every bench at the locked corners on the schematic netlists, so that the
 # cost of the layout can be read beside the extracted rows of signoff run.
+# Each bench runs its five corners in one call, because a call empties its
+# folder and the datasheet reads every corner from it.
 LOCKED_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+comma := ,
+space := $(subst ,, )
 
 schematic: setup
 	mkdir -p build/schematic
 	for bench in $(CROSSING_BENCHES); do \
-	    for corner in $(LOCKED_CORNERS); do \
-	        signoff sim signoff/neeband.toml $$bench --corner $$corner --schematic \
-	            --out build/schematic/$$bench; \
-	        [ $$? -le 1 ] || echo "schematic run failed: $$bench at $$corner"; \
-	    done > build/schematic/$$bench.log 2>&1 & \
+	    { signoff sim signoff/neeband.toml $$bench --corner $(subst $(space),$(comma),$(LOCKED_CORNERS)) \
+	        --schematic --out build/schematic/$$bench; \
+	    [ $$? -le 1 ] || echo "schematic run failed: $$bench"; } > build/schematic/$$bench.log 2>&1 & \
 	done; wait
 	grep -h '^row' build/schematic/*.log
 	! grep -h 'not measured\|schematic run failed' build/schematic/*.log
