@@ -89,28 +89,28 @@ The plan went through two reviews before design work. Each took only the require
      - every row at ff_hot; the four misses in ``signoff/pending``; doc/failures.md
    * - Over temperature a stage 1 slice goes from 331 to 404 uA while its gm falls from 4.52 to 4.05 mS, and no figure shows gm.
      - no figure for the constant-gm claim
-     - Open for the landed core. With the cascode the power bench printed gm and gds of a slice of each stage from probe devices, and gm1 moved by -3.7% from -40 to 85 C at tt on the schematic.
-     - not yet covered on the landed core
+     - The power bench prints gm and gds of a slice of each stage at every corner from probe devices that instantiate the slices' own subcircuits, and `make gm-temperature` runs it at -40, 27 and 85 C at tt on the extraction.
+     - op_gm1_ms, op_gm2_ms, op_gds1_ms and op_gds2_ms at every corner; the datasheet's gm table
    * - D1 sits at 0.87 V at tt, not at the 0.9 V set for each drain at typical.
      - departs from the design point
-     - Open for the landed core. The cascoded circuit centres D1 at 0.894 V and RFOUT at 0.907 V on the schematic.
+     - RD is 120 ohm and RL 199 ohm: D1 sits at 0.906 V and RFOUT at 0.898 V at tt on the extraction.
      - op_d1_v and op_d2_v at tt
    * - Layout cost at tt: S21 12.84 to 11.95 dB, bandwidth 3.00 to 2.14 GHz, NF 4.13 to 4.69 dB, S11 -11.31 to -9.67 dB.
      - thins every margin
-     - Open. A compact core with short returns and gate networks is the next layout.
+     - The compact core with short returns, gate networks contacted at both ends, substrate taps between the stage 1 devices and a larger Cin. At tt the layout costs 0.64 dB of S21, 29% of bandwidth and 0.30 dB of NF (doc/design.md, "Layout").
      - schematic and extracted columns of the results
    * - The power bench reads M1's VDSAT on a probe of L = 0.2 um while the slices are 0.18 um.
      - m1_headroom measured on another device
-     - Open for the landed core. The cascoded circuit's probes copy the slices' device lines, held equal by a test.
-     - not yet covered on the landed core
+     - The probes instantiate the subcircuits of cells/slices.spice, which the slices use too, so they carry the slices' sizes by construction.
+     - m1_headroom and m2_headroom at every corner
    * - The design notes say that the beta multiplier's devices run at the slices' current density and length. They are 8/1.33 um.
      - a false statement in the design notes
      - The note in doc/design.md is corrected.
      - doc/design.md
    * - NF is 6.0 dB at 100 MHz and 7.4 dB at 50 MHz at tt on the extraction, and flicker noise is 39% of the output noise at 100 MHz.
      - beyond the single NF row
-     - Open for the landed core. With M1 at 36 um the cascoded circuit gave 5.15 dB at 100 MHz at tt on the schematic and 5.52 dB extracted.
-     - not yet covered on the landed core
+     - The noise bench prints NF at 100 MHz (nf_100m) at every corner, 5.35 dB at tt on the extraction, and the datasheet gives the NF curve from 10 MHz to 3 GHz.
+     - noise.nf_100m_db at every corner; the datasheet's NF curve
    * - The cascode stack does not fit at the lowest D1, and a VC1 of a slice VGS plus 0.25 V leaves out Mc's body effect.
      - blocks test_stage1, thins s21_500m and nf_1g at ff_hot
      - VC1 from a diode at Mc's current density over a res_high_po, so body effect is built in. On the schematic M1 and Mc keep at least 0.115 V over VDSAT at the five corners. At ss, 1.62 V, 85 C with low passives Mc keeps only 0.05 V.
@@ -129,23 +129,23 @@ The plan went through two reviews before design work. Each took only the require
      - test rows of the cascoded circuit (not landed)
    * - No VC1 gives both M1 and Mc 0.1 V of headroom at ss, 1.62 V, 85 C with low passives, where D1 is 0.46 to 0.48 V.
      - thins a margin at a crossing
-     - Open. Listed with the crossing if it remains once a cascode lands.
+     - Not carried over: the cascode was not kept (row 48). The plain slice's M1 keeps 0.38 V over VDSAT at ff_hot.
      - make crossings
    * - At ff_hot mismatch moves D1 by 31 mV (one sigma), and 6 of 30 seeds put Mc under 0.1 V over VDSAT.
      - thins a margin at ff_hot
-     - Open. The headroom is to be budgeted against the nominal less two sigma of D1.
+     - Measured with the cascode over 30 seeds: Mc1 at 0.128 V mean and 30 mV sigma at ff_hot. It missed the rule, and the cascode was not kept (row 48).
      - mc1_headroom over 30 seeds (not built)
    * - At ss_cold 7 of 30 seeds put M1 under 0.1 V over VDSAT, mostly from the VT mismatch of the 6/0.15 um VC1 diode.
      - thins a margin
-     - Open. A larger diode at Mc's current density.
+     - An 18/0.15 um diode at Mc's current density kept M1 at 0.106 V in the worst seed at ss_cold (row 38). The cascode was not kept (row 48).
      - m1_headroom over 30 seeds (not built)
    * - M1's L of 0.18 um sits on a bin edge of the kit's models, and the two bins disagree at ff and ss (gds 35% apart at ff_hot).
      - degrades coverage
-     - Open. Move M1 off the edge (0.17 or 0.19 um) and re-centre, or print the selected bin in both netlists.
-     - not yet covered
+     - M1 is drawn at 0.23 um, clear of the edges, and the kit note gives the sweep across each edge at the five corners.
+     - make kit-bins, doc/kit_bins.md; every row at ff_hot
    * - 11 pF on VC1 leaves 2.3% of the D1 swing on the Mc gates and costs 0.3 dB of D1 load at 1 GHz at ff_hot.
      - thins the S21 target
-     - Open. More MIM along the Mc row with short gate straps.
+     - Not carried over: the cascode was not kept (row 48).
      - s21_500m of the cascoded circuit (not landed)
    * - The cascoded core drawn into the old floorplan gave S11 -6.09 dB at ss_hot and -6.74 dB at ss_cold on its extraction. Row 26's review had expected the cascode's lower input capacitance to help S11; it did the opposite, because M1's gate-drain capacitance, turned by the D1 pole, had held Re(Zin) near 50 ohm at 1.5 GHz.
      - blocks s11_max at ss_hot and ss_cold
@@ -173,7 +173,7 @@ The plan went through two reviews before design work. Each took only the require
      - ip1db_1g at the five corners
    * - M1's L of 0.18 um sits exactly on a model bin edge, where the bin above is an outlier at ff (gds 417 against 238 uS just below).
      - most of the ff_hot misses were the model's
-     - Every device is drawn off the edges at 0.18 and 0.25 um: M1 at 0.21 um, the start-up nfet at 0.3 um. The kit note gives the sweep at the five corners.
+     - Every device is drawn off the edges at 0.18 and 0.25 um: M1 at 0.23 um, the start-up nfet at 0.3 um. The kit note gives the sweep at the five corners.
      - make kit-bins and doc/kit_bins.md; every row at the five corners
    * - No RF1 of the cascoded slice meets S11 at ss_hot and NF at ff_hot together on the targets.
      - the cascoded variant cannot meet both as planned
@@ -197,7 +197,7 @@ The plan went through two reviews before design work. Each took only the require
      - noise.nf_100m_db at the five corners
    * - On the landed extraction no plain length met NF and the stage 1 replica together: 0.17 um gave NF 5.28 and 5.40 dB but 21.5% of replica error, 0.22 um 13.6% but NF 5.68 and 5.73 dB.
      - NF wants the short length, the replica the long one
-     - The plain slice at 0.21 um in a compact core, with D1 centred at 0.9 V. Its NF on the extraction is in doc/design.md, "Layout".
+     - The plain slice, drawn at 0.23 um for the replica at ff_hot, in a compact core with substrate taps between its devices and a Cin of eight units, with D1 at 0.906 V at tt. NF on the extraction is 5.35 dB at ss_hot and 5.22 dB at ff_hot (doc/design.md, "Noise").
      - nf_1g, nf_mismatch and test_stage1 at the five corners
    * - With the cascode the stage current no longer falls as D1 falls, so D1 sits lower at ff_hot and spreads more over mismatch, and the reference's Mc1 is as tight as the stage's.
      - blocks m1_headroom and mc1_headroom at ff_hot over mismatch

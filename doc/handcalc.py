@@ -1,10 +1,10 @@
 import numpy as np
 
-# SMALL-SIGNAL VALUES AT TT (one slice times 20, from the operating point of the sparam bench)
-gm1, rs1, gds1 = 85.4e-3, 1.0, 3.33e-3
-gm2, rs2, gds2 = 55.7e-3, 11.4, 1.58e-3
-rd, rl = 127.5, 197.0
-rf1, rf2, r0 = 160.0, 372.0, 50.0
+# SMALL-SIGNAL VALUES AT TT (one slice times 20, from the power bench's slice probes on the extracted core)
+gm1, rs1, gds1 = 81.1e-3, 1.0, 1.62e-3
+gm2, rs2, gds2 = 56.1e-3, 11.4, 1.61e-3
+rd, rl = 120.0, 199.0
+rf1, rf2, r0 = 155.0, 372.0, 50.0
 
 # Degeneration raises each output resistance by (1 + gm RS).
 g1 = gm1 / (1 + gm1 * rs1)

@@ -28,9 +28,9 @@ Each leaf block is one SPICE subcircuit in `cells/`. stage1, stage2 and fbnet ar
 
 | block | contents | ports |
 |---|---|---|
-| stage1 | Cin (four 28 um MIM units), RB1, M1 as 20 slices (nfet_01v8 24/0.18 um with a 20 ohm source resistor each), RD, reference and replica slices | RFIN D1 VB1 REPG1 TP VDD VSS |
+| stage1 | Cin (eight 28 um MIM units, 12.8 pF), RB1, M1 as 20 slices (nfet_01v8 24/0.23 um with a 20 ohm source resistor each), RD (120 ohm), reference and replica slices | RFIN D1 VB1 REPG1 TP VDD VSS |
 | stage2 | Cc (four 28 um MIM units), RB2, M2 as 20 slices (nfet_01v8 20/0.2 um, 228 ohm each to VSS from S2), CS2, RL, RF2, reference and replica slices | D1 F2 RFOUT S2 VB2 REPG2 TP VDD VSS |
-| fbnet | RF1 parallel CF1 | S2 RFIN |
+| fbnet | RF1 (155 ohm) parallel CF1 (10 fF) | S2 RFIN |
 | core | stage1, stage2 and fbnet, drawn | RFIN IN1 D1 CC F2 RFOUT VB1 VB2 REPG1 REPG2 TP VDD1 VDD2 VSS |
 | bias | beta multiplier (res_high_po), start-up, PMOS mirror with 375 uA and 225 uA outputs | VB1 VB2 VDD VSS |
 | testmux | pull-downs on TEST and TSEL, the decode test_decode, a transmission gate and a clamp for each replica gate | VB1 VB2 REPG1 REPG2 TEST TSEL VDD VSS |
@@ -51,47 +51,47 @@ Three groups of core pins are drawn side by side and joined by the level above: 
 
 ## Results
 
-Every locked transistor row is met on the extracted core at the first four locked corners. The locked limits have since gained a fifth corner, ff_hot (ff, 1.62 V, 85 C, low resistors and capacitors), where this core misses S21 (10.16 dB), the power-up gain (10.10 dB), NF (5.60 dB) and the stage 1 replica error (28.2%), each listed in `signoff/pending` with its figure (`signoff sim signoff/neeband.toml BENCH --corner ff_hot` on the extracted core). The ff_hot column of the table below comes from the `.ci/run` on a clean clone of commit d5a52b8 (the same extracted core, 30 mismatch samples on the test rows); the other columns are from the runs named next. The extracted columns come from `make signoff` on commit c4c28d5 (2026-12-23), whose figures agree within 0.1% with those of the same run on commit 5ccdc9f, before the power and start-up decks dropped KLU: the core extracted by Magic with wire resistance and capacitance, bias and testmux as schematics. The schematic columns come from `make schematic` on commit 5ccdc9f, which runs every bench at the same corners on the schematic netlists, so the cost of the layout can be read across. The worst corner is the corner of the worst extracted value, and test-mode figures are the worst of 30 mismatch samples at each corner.
+Every locked row is met on the extracted core at the five locked corners. The extracted columns come from `make signoff` on commit 72d5bcf (2026-12-24): the core extracted by Magic with wire resistance and capacitance, bias and testmux as schematics, 30 mismatch samples on the test rows. The schematic columns come from `make schematic` on commit a5b1454, whose cells are those of 72d5bcf (the later commits change the layout and the documents only); it runs every bench at the same corners on the schematic netlists, so the cost of the layout can be read across. The worst corner is the corner of the worst extracted value, and test-mode figures are the worst of 30 mismatch samples at each corner.
 
-| row | limit | tt, extracted | worst of four, extracted | worst corner | ff_hot, extracted | tt, schematic | worst of four, schematic | status |
-|---|---|---|---|---|---|---|---|---|
-| S21 at 500 MHz | at least 11 dB | 11.95 dB | 11.92 dB | ss_cold | **10.16 dB** | 12.84 dB | 12.77 dB | met at four corners, missed at ff_hot and listed in `signoff/pending` |
-| -3 dB bandwidth | at least 1.5 GHz | 2.14 GHz | 1.85 GHz | ss_hot | 2.40 GHz | 3.00 GHz | 2.56 GHz | met |
-| largest S11, 50 MHz to 1.5 GHz | at most -8 dB | -9.67 dB | -8.32 dB | ss_hot | -9.05 dB | -11.31 dB | -9.73 dB | met |
-| largest S22, 50 MHz to 1.5 GHz | at most -8 dB | -10.86 dB | -8.65 dB | ss_hot | -12.17 dB | -12.06 dB | -9.37 dB | met |
-| smallest Rollett K, 1 MHz to 10 GHz | above 1 | 6.93 | 6.51 | ss_hot | 8.51 | 6.39 | 5.94 | met |
-| NF at 1 GHz | at most 5.5 dB | 4.69 dB | 5.44 dB | ss_hot | **5.60 dB** | 4.13 dB | 4.83 dB | met at four corners, missed at ff_hot and listed in `signoff/pending` |
-| input P1dB at 1 GHz | at least -22 dBm | -16.4 dBm | -19.3 dBm | ss_cold | -13.7 dBm | -17.3 dBm | -20.4 dBm | met |
-| test mode, stage 1 replica error | at most 15% | 6.5% | 14.2% | ff_cold | **28.2%** | 7.3% | 15.2% (ss_hot) | met at four corners, missed at ff_hot and listed in `signoff/pending` |
-| test mode, stage 2 replica error | at most 15% | 4.6% | 10.3% | ff_cold | 11.2% | 4.8% | 8.9% | met |
-| power in normal mode | at most 24 mW at tt | 22.5 mW | | tt only | | 22.6 mW | | met |
-| power-up from 0 V, gain of a 500 MHz tone | at least 11 dB | 11.88 dB | 11.85 dB | ss_cold | **10.10 dB** | 12.78 dB | 12.71 dB | met at four corners, missed at ff_hot and listed in `signoff/pending` |
-| phase margin, global and RF2 loops | at least 45 deg | 180 deg | 180 deg | all | 180 deg | 180 deg | 180 deg | met (loop gain peaks at -5.8 dB, ff_cold) |
-| bias after start-up over operating point | 0.95 to 1.05 | 1.000 | 1.000 | all | 1.000 | 1.000 | 1.000 | met |
-| start-up current left | at most 1% | 0.12% | 0.28% | ff_cold | 0.029% | 0.12% | 0.28% | met |
-| model S21 against transistors at 1 GHz | at most 0.5 dB | 0.021 dB | 0.035 dB | ss_hot | 0.018 dB | | | met, model against extracted |
-| IIP3 of the model at 1 GHz (stretch) | at least -10 dBm | -6.4 dBm | -9.4 dBm | ss_cold | -4.2 dBm | | | met, model |
-| logic bench failures | 0 | 0 | | | | | | met, Icarus |
-| outputs unknown or not in normal mode after reset, pins undriven | 0 | 0 | | | | | | met, Icarus |
-| flow: worst setup or hold slack, slow corner, 5% derate | at least 0 ns | 0.896 ns | | | | | | met, routed test_ctrl |
-| flow: worst setup or hold slack, fast corner, 5% derate | at least 0 ns | 0.316 ns | | | | | | met, routed test_ctrl |
-| flow: routed DRC and antenna violations | 0 | 0 | | | | | | met, routed test_ctrl |
+| row | limit | tt, extracted | worst of five, extracted | worst corner | tt, schematic | worst of five, schematic | status |
+|---|---|---|---|---|---|---|---|
+| S21 at 500 MHz | at least 11 dB | 12.77 dB | 12.08 dB | ff_hot | 13.42 dB | 12.83 dB | met |
+| -3 dB bandwidth | at least 1.5 GHz | 1.97 GHz | 1.72 GHz | ss_hot | 2.77 GHz | 2.38 GHz | met |
+| largest S11, 50 MHz to 1.5 GHz | at most -8 dB | -9.81 dB | -8.41 dB | ss_hot | -11.40 dB | -9.81 dB | met |
+| largest S22, 50 MHz to 1.5 GHz | at most -8 dB | -11.43 dB | -9.17 dB | ss_hot | -12.39 dB | -9.54 dB | met |
+| smallest Rollett K, 1 MHz to 10 GHz | above 1 | 6.10 | 5.97 | ss_hot | 5.79 | 5.63 | met |
+| NF at 1 GHz | at most 5.5 dB | 4.61 dB | 5.35 dB | ss_hot | 4.32 dB | 4.99 dB | met |
+| input P1dB at 1 GHz | at least -22 dBm | -17.2 dBm | -20.1 dBm | ss_cold | -17.7 dBm | -20.8 dBm | met |
+| test mode, stage 1 replica error | at most 15% | 6.3% | 13.8% | ff_hot | | 11.4% (ff_cold) | met |
+| test mode, stage 2 replica error | at most 15% | 6.1% | 13.0% | ff_hot | | 11.1% (ff_cold) | met |
+| power in normal mode | at most 24 mW at tt | 22.6 mW | | tt only | 22.6 mW | | met |
+| power-up from 0 V, gain of a 500 MHz tone | at least 11 dB | 12.72 dB | 12.00 dB | ff_hot | 13.37 dB | 12.77 dB | met |
+| phase margin, global and RF2 loops | at least 45 deg | 180 deg | 180 deg | all | 180 deg | 180 deg | met (loop gain peaks at -3.9 dB, ff_cold) |
+| bias after start-up over operating point | 0.95 to 1.05 | 1.000 | 1.000 | all | 1.000 | 1.000 | met |
+| start-up current left | at most 1% | 0.12% | 0.28% | ff_cold | 0.12% | 0.28% | met |
+| model S21 against transistors at 1 GHz | at most 0.5 dB | 0.012 dB | 0.017 dB | ss_hot | | | met, model against extracted |
+| IIP3 of the model at 1 GHz (stretch) | at least -10 dBm | -7.2 dBm | -10.1 dBm | ss_cold | | | stretch missed at ss_cold by 0.13 dB, listed in `signoff/pending` |
+| logic bench failures | 0 | 0 | | | | | met, Icarus |
+| outputs unknown or not in normal mode after reset, pins undriven | 0 | 0 | | | | | met, Icarus |
+| flow: worst setup or hold slack, slow corner, 5% derate | at least 0 ns | 0.896 ns | | | | | met, routed test_ctrl |
+| flow: worst setup or hold slack, fast corner, 5% derate | at least 0 ns | 0.316 ns | | | | | met, routed test_ctrl |
+| flow: routed DRC and antenna violations | 0 | 0 | | | | | met, routed test_ctrl |
 
-The model rows come from the model bench of `make signoff` on commit c4c28d5, which simulates the transistors at each corner, fits the Verilog-A model to them and runs it. The logic and flow rows have no corner. They come from the same run (the flow with its own slow and fast Liberty corners), and agree with the `signoff sim` runs made when the test logic was added. The datasheet, `doc/datasheet.md`, gives every figure over the four corners with its source, and `doc/model_records.md` the longer records on the model.
+The model rows come from the model bench of the same run, which simulates the transistors at each corner, fits the Verilog-A model to them and runs it. The larger Cin raised the gain by 0.6 dB, which took the model's IIP3 at ss_cold just under its stretch target. The logic and flow rows have no corner; they come from the same run (the flow with its own slow and fast Liberty corners). The datasheet, `doc/datasheet.md`, gives every figure over the five corners with its source, and `doc/model_records.md` the longer records on the model.
 
 Our own rows, from the same runs as the transistor rows:
 
 | row | limit | tt, extracted | worst, extracted | worst corner | status |
 |---|---|---|---|---|---|
-| M1 VDS - VDSAT | at least 0.1 V | 0.74 V | 0.48 V | ss_hot | met |
-| M2 VDS - VDSAT | at least 0.1 V | 0.73 V | 0.45 V | ss_hot | met |
-| power over 30 mismatch samples | at most 24 mW | 23.5 mW | | tt (ss_hot 18.8 mW) | met |
-| NF over 30 mismatch samples | at most 5.5 dB | 4.75 dB | 5.51 dB | ss_hot | missed by 0.006 dB in 2 of 30 samples, listed in `signoff/pending` |
-| S22 over 30 mismatch samples | at most -8 dB | -10.71 dB | -8.53 dB | ss_hot | met |
+| M1 VDS - VDSAT | at least 0.1 V | 0.76 V | 0.38 V | ff_hot | met |
+| M2 VDS - VDSAT | at least 0.1 V | 0.73 V | 0.35 V | ff_hot | met |
+| power over 30 mismatch samples | at most 24 mW | 23.15 mW | | tt (ss_hot 18.95 mW) | met |
+| NF over 30 mismatch samples | at most 5.5 dB | 4.66 dB | 5.40 dB | ss_hot | met |
+| S22 over 30 mismatch samples | at most -8 dB | -11.24 dB | -9.04 dB | ss_hot | met |
 
-On the schematic the stage 1 replica error reaches 15.2% at ss_hot, which the extracted core, the netlist that is signed off, meets with 13.6%. The operating point, noise contributors, test-mode spread and wire resistances are in `doc/design.md`, and each design failure with its cause and fix in `doc/failures.md`.
+The design targets of the stage 1 change were not all reached. At the worst of the five corners S11 is -8.41 dB against -9 dB and NF 5.35 dB against 5.3 dB, which RF1 trades at about 0.14 dB of NF a dB of S11, and the worst replica errors are 13.8% (stage 1) and 13.0% (stage 2) against 12%. The other targets hold (S21 12.08 dB, bandwidth 1.72 GHz, S22 -9.17 dB, P1dB -20.1 dBm, 22.6 mW at tt and 23.15 mW at most over the samples). The operating point, the choice of the stage 1 slice, noise contributors, test-mode spread and the layout loss are in `doc/design.md`, and each design failure with its cause and fix in `doc/failures.md`.
 
-`doc/sparam_tt.png` shows the S-parameters and K at tt on the extracted core. It was made by `make sparam` on commit 5ccdc9f and is replaced by running that target again. `doc/layout.png` shows the drawn core (`make layout-plot`).
+`doc/sparam_tt.png` shows the S-parameters and K at tt on the extracted core, plotted by `analysis.plot_sparam` from the touchstone file of `make signoff` on commit 72d5bcf. `make sparam` runs the same bench and plot on the working tree. `doc/layout.png` shows the drawn core (`make layout-plot`).
 
 ![S-parameters at tt](doc/sparam_tt.png)
 
@@ -114,8 +114,11 @@ make schematic # every bench at the locked corners on the schematic netlists, ou
 make crossings # every bench at the crossings of the ranges, outside CI
 make layout-plot # doc/layout.png from the GDS
 make decode    # synthesizes rtl/test_ctrl.sv and writes cells/test_decode.spice
-make datasheet # doc/datasheet.md and its curves from the last make signoff, outside CI
+make datasheet # doc/datasheet.md and its curves from the last make signoff, make schematic and make gm-temperature, outside CI
 make touchstone # build/touchstone/neeband_CORNER.s2p at each locked corner, outside CI
+make gm-temperature # the power bench at -40, 27 and 85 C at tt on the extracted core, for the datasheet's gm table
+make kit-bins  # the kit's model bins across the L edges at the five corners (doc/kit_bins.md)
+make model-records # the model's records at tt into doc/model_records.md, outside CI
 ```
 
 `make crossings` and `make schematic` fail when a run crashes or a figure is not measured, and print missed rows with the others.

@@ -155,6 +155,15 @@ Copies of the extracted netlist at tt, edited one group at a time and run throug
 
 Wire resistance now carries 14% of the output noise at tt (17% in the old core): the VSS wires 5.3%, the G1 network 3.3%, the stage 1 source nodes 1.6% and S2 1.4%. The layout budget is not met, and the remaining terms are inside the slice devices and the kit's contacts rather than in the routing between the blocks.
 
+## Layout loss left after the redrawn core
+
+The drawn core of this release loses 0.64 dB of S21, 29% of bandwidth and 0.30 dB of NF at tt against its schematic, and 0.37 dB of NF and 0.056 of abs(S11) at 1.5 GHz at ss_hot (`doc/design.md`, "Layout"). Copies of the extracted netlist at tt from `make signoff` on commit 72d5bcf, rerun through the sparam deck with one group scaled by 0.001, show where it sits (extracted as drawn: S21 12.77 dB, bandwidth 1.97 GHz):
+
+- Without any wire capacitance S21 is 13.11 dB and the bandwidth 2.66 GHz. The capacitance of D1, CC and F2 alone is worth 0.29 GHz and that of G2 0.19 GHz. Most of D1's share is inside the slices: the extraction gives about 5.5 fF between a stage 1 slice's drain and source nets in the devices themselves, and the strap adds 0.65 fF a slice. Cc's bottom plates put 55 fF from CC to VSS.
+- Without any wire resistance S21 is 13.07 dB. At ss_hot wire resistance carries 8.6% of the output noise: the G1 network 2.8%, which the extraction puts mostly in the finger poly (its gate node at the middle of each finger, 1.68 ohm of the network's 1.75 ohm), the VSS returns 1.7%, S2 1.1% and RFIN 0.6%.
+
+The bandwidth is the largest miss. Shorter D1 wiring cannot win it, since the drain-source capacitance of the slice devices and Cc's bottom plates are the kit's own, and a smaller Cc would cut the gain that the Cc divider passes to G2. The loss is recorded against its budget and left there.
+
 ## Wiring targets under the contact floor
 
 The G1 network came to 1.97 ohm, the stage 1 return 0.47 ohm and the stage 2 return 1.24 ohm (`make wiring`), against targets of 1.5, 0.25 and 0.6 ohm. The extraction puts each finger's gate node at the middle of its poly, so a 3 um stage 1 finger has 537 ohm at each end even when contacted at both ends, and the 160 fingers alone give 1.68 ohm. The first step at the VSS ends of the slice resistors is 0.34 ohm for stage 1 and 1.08 ohm for stage 2. Each target lies under that floor, which only narrower fingers or wider resistors would lower. The redraw cut the G1 network from 4.16 ohm and the G2 network from 2.82 ohm, both by contacting every gate at both ends.
@@ -192,3 +201,37 @@ The plain slice was sized with the same wire estimates. The S11 and NF figures b
 | 24/0.23 um | -8.95 | 5.40, 5.42 | 11.2% | NF and S11 |
 
 A longer M1 lowers the replica error but adds gate capacitance, which sets S11 at 1.5 GHz (Zin near 62 - j40 ohm at ss_hot), and costs NF. A wider source resistor (lower RS1) wins back NF and a little S11 for about 0.2 points of replica error a step, and a larger RS2 moves S11 against S22 at no NF cost, so the slice is 24/0.225 um with RS1 units 30 um wide, RF1 166 ohm and RS2 12.5 ohm.
+
+## Stage 1 at 0.21 um against the replica at ff_hot, on the extraction
+
+The slice drawn at 24/0.21 um met S21 at ff_hot on the compact core (11.48 dB), but over 30 seeds of the test-mode bench at ff_hot the stage 1 replica error reached 15.9% (mean 11.4%, sigma 2.0%), over the specification's 15%. D1 sits at 0.55 V there against the pad's 0.9 V: VDD is 1.62 V and the constant-gm bias runs stage 1 at 9.35 mA against 7.37 mA at tt. The other corners stayed under 12% (ss_hot 11.9%, ff_cold 10.0%). The run was `signoff sim signoff/neeband.toml` of every bench at the five corners on the compact core of commit 2ae71bd.
+
+- At 0.20 um NF at ss_hot fell from 5.52 to 5.45 dB and at ff_hot from 5.46 to 5.38 dB, but the nominal replica error at ff_hot rose from 10.9% to 11.9%, so it was not tried over the seeds.
+- At 0.22 um the worst of 30 seeds at ff_hot was 12.6% (mean 9.5%, sigma 1.9%), at a cost of about 0.06 dB of NF at the hot corners. Once the source paths, the G1 side and Cin were redrawn (below), the same run gave 14.7% (mean 10.4%, sigma 2.2%): D1 sat 6 mV lower, the slices lost about 4 ohm of source resistance, and the seeds fell on other devices of the new netlist.
+- At 0.23 um the worst was 13.8% (mean 9.4%), and with RD shortened to lift D1 by 8 mV at 0.22 um 14.4% (mean 10.0%). The slice is drawn at 0.23 um with RD at 120 ohm, which leaves the replica more than a point under the limit for about 0.07 dB of NF at the hot corners. The 12% aim is not met. The spread over the seeds (2% one sigma, the VT mismatch of one slice) alone takes the worst of 30 about 4 points over the mean, and the mean is the drain sensitivity of a slice times 0.34 V between D1 and the pad.
+- A W/NF of 3 um is also a bin edge of the kit. A one-off sweep of the slice at 2.99, 3.0 and 3.01 um fingers (L 0.21 and 0.22 um, tt, ss_hot and ff_hot) showed gds within 1.3% across it, so the fingers stay at 3 um.
+
+## S11 and NF at ss_hot on the compact core
+
+With the slice at 0.21 um the compact core missed S11 at ss_hot (-7.68 dB, the specification's -8 dB) and met NF there only within 0.02 dB (5.52 dB, 5.5 dB), while the schematic gave -9.18 and 5.02 dB. The parallel input resistance was 94 to 97 ohm from 50 MHz to 1.5 GHz and the input capacitance 0.92 pF (0.75 pF on the schematic). Each attempt below is a single-corner run of the sparam and noise benches at ss_hot and ff_hot on the extraction, `--samples 0`.
+
+| attempt | S11 at ss_hot | NF at ss_hot | NF at ff_hot | what it cost |
+|---|---|---|---|---|
+| as drawn, RF1 166 ohm | -7.68 dB | 5.52 dB | 5.46 dB | |
+| RF1 150 ohm (l 21.45 um) | -8.43 dB | 5.65 dB | 5.60 dB | 0.12 dB of NF, S21 at ff_hot 11.21 dB |
+| RS1 units 16 um wide (15 ohm) | -7.61 dB | 5.57 dB | 5.53 dB | the taller slice added more than the lower RS1 saved |
+| RS1 units 20 um wide (12 ohm) | -7.64 dB | 5.57 dB | 5.53 dB | the same |
+| Cin of four 20 um units (3.2 pF) | -7.35 dB | 6.02 dB | 6.06 dB | S21 fell by 1 dB |
+| RS2 units 16.7 um long, on the netlist only | -7.83 dB | 5.53 dB | | S21 at ss_hot 11.82 dB, S22 -8.52 dB |
+
+Copies of the extracted netlist at ss_hot with one group of wires scaled by 0.001 and rerun through the same decks gave where the loss sat: all wire resistance 0.23 dB of NF and 0.85 dB of S11, all wire capacitance 0.22 dB and 1.0 dB, the G1 capacitance 0.12 dB and 0.37 dB. Wire resistance carried 11.6% of the output noise (VSS 4.3%, the G1 network 2.9%, the slice source nets 1.4%, S2 1.1%). CF1 from 0 to 20 fF moved S11 by under 0.02 dB.
+
+The Cin run gave the cause that mattered most. G1's own capacitance on the extraction, the gate, the Miller term and the wires together, is about 0.86 pF, so the four Cin units (6.4 pF) passed only 0.88 of the input voltage to the gates, and everything after G1 was referred to the input through that divider. On the schematic, with less G1 capacitance, the divider had looked harmless. Eight units (12.8 pF) took NF at ss_hot from 5.58 to 5.32 dB with the 0.22 um slice, and S21 up by 0.57 dB, for 0.07 GHz of bandwidth at ss_hot.
+
+The wiring was redrawn in three parts at the same time (S11 and NF at ss_hot, from -7.68 dB and 5.52 dB each):
+
+- A second row of poly contacts at each end of the slice resistors and an mcon column over the second source contact column of the slice transistors cut about 4 ohm from each slice's source path: -7.71 dB, 5.50 dB. Shortening the end poly to 0.2 um would save another 1.2 ohm a end, but it lowers RS1 itself, and it was not taken.
+- The G1 band on metal4 alone over one via stack a gate rail, one rail shared by two neighbouring slices, and the lanes narrowed where the Cin straps cross them, took 31 fF off G1 and the G1 network from 1.97 to 1.84 ohm: -7.78 dB, 5.49 dB.
+- A wider S2 link and RFIN run took 2.4 ohm off RF1's branch and the VSS pin moved below stage 1: -7.78 dB, 5.53 dB. The S2 and RFIN wiring acts as part of RF1, so it trades NF for S11 at the circuit's own rate, about 0.14 dB of NF a dB of S11.
+
+Together they took S11 at ss_hot to -7.89 dB and NF to 5.29 dB with the eight Cin units and the 0.22 um slice. In the extraction each device row's bulk was one node, joined to the next through the substrate at the pwell sheet resistance, so the middle devices of a stage 1 slice had their bulk up to 100 ohm from the VSS pin. Tap rows between the four devices of every slice, tied to VSS by metal in every slice, took that to 9 to 19 ohm and moved NF at ss_hot by -0.07 dB, S11 by -0.21 dB and S22 by -0.52 dB (at 0.23 um, RF1 166 ohm: -7.97 dB and 5.28 dB). RF1 then sets the split: 155 ohm gave -8.41 dB and 5.35 dB at ss_hot, 5.22 dB at ff_hot. The targets of -9 dB of S11 and 5.3 dB of NF are not met together. On this core RF1 trades them at about 0.14 dB of NF a dB of S11, so S11 at -9 dB would put NF at about 5.44 dB, and NF at 5.3 dB would put S11 at about -8.0 dB.
