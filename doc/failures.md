@@ -157,7 +157,7 @@ Wire resistance now carries 14% of the output noise at tt (17% in the old core):
 
 ## Layout loss left after the redrawn core
 
-The drawn core of this release loses 0.64 dB of S21, 29% of bandwidth and 0.30 dB of NF at tt against its schematic, and 0.37 dB of NF and 0.056 of abs(S11) at 1.5 GHz at ss_hot (`doc/design.md`, "Layout"). Copies of the extracted netlist at tt from `make signoff` on commit 72d5bcf, rerun through the sparam deck with one group scaled by 0.001, show where it sits (extracted as drawn: S21 12.77 dB, bandwidth 1.97 GHz):
+The drawn core of this release loses 0.64 dB of S21, 29% of bandwidth and 0.30 dB of NF at tt against its schematic, and 0.37 dB of NF and 0.056 of abs(S11) at 1.5 GHz at ss_hot (`doc/design.md`, "Layout"). Copies of the extracted netlist at tt from `make signoff` on commit 4c53f4f, rerun through the sparam deck with one group scaled by 0.001, show where it sits (extracted as drawn: S21 12.77 dB, bandwidth 1.97 GHz):
 
 - Without any wire capacitance S21 is 13.11 dB and the bandwidth 2.66 GHz. The capacitance of D1, CC and F2 alone is worth 0.29 GHz and that of G2 0.19 GHz. Most of D1's share is inside the slices: the extraction gives about 5.5 fF between a stage 1 slice's drain and source nets in the devices themselves, and the strap adds 0.65 fF a slice. Cc's bottom plates put 55 fF from CC to VSS.
 - Without any wire resistance S21 is 13.07 dB. At ss_hot wire resistance carries 8.6% of the output noise: the G1 network 2.8%, which the extraction puts mostly in the finger poly (its gate node at the middle of each finger, 1.68 ohm of the network's 1.75 ohm), the VSS returns 1.7%, S2 1.1% and RFIN 0.6%.
