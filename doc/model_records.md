@@ -2,7 +2,7 @@
 
 # Records on the Verilog-A model
 
-The Verilog-A model of the amplifier was fitted at tt by the model bench and then run alone in ngspice on records too long for the transistors. These records come from `make model-records` on commit d8ab120, and the bench ran in `build/model_records/bench/spec/model/tt`. Each input level is the power available from the 50-ohm source in each tone, and the lower tone sits at 1 GHz.
+The Verilog-A model of the amplifier was fitted at tt by the model bench and then run alone in ngspice on records too long for the transistors. These records come from `make model-records` on commit ab93ded, and the bench ran in `build/model_records/bench/spec/model/tt`. Each input level is the power available from the 50-ohm source in each tone, and the lower tone sits at 1 GHz.
 
 The model holds a pure cubic, so the records describe the amplifier only below compression.
 
@@ -10,28 +10,28 @@ The model holds a pure cubic, so the records describe the amplifier only below c
 
 | parameter | value | unit |
 |---|---|---|
-| rin | 81.189 | ohm |
-| cin | 819.32 | fF |
-| rout | 84.553 | ohm |
-| cout | 351.82 | fF |
-| a1 | 0.10436 | A/V |
-| a3 | -4.0423 | A/V^3 |
-| fp1 | 2.4152 | GHz |
-| fp2 | 13.968 | GHz |
+| rin | 71.545 | ohm |
+| cin | 1022.5 | fF |
+| rout | 82.357 | ohm |
+| cout | 370.79 | fF |
+| a1 | 0.12237 | A/V |
+| a3 | -6.3413 | A/V^3 |
+| fp1 | 2.2778 | GHz |
+| fp2 | 10.654 | GHz |
 
 The model bench printed these figures at tt:
 
 | figure | value |
 |---|---|
-| s21_err_db | 0.0212861 |
-| iip3_dbm | -6.38325 |
-| bw_model_ghz | 2.15188 |
-| bw_transistor_ghz | 2.14061 |
+| s21_err_db | 0.0120316 |
+| iip3_dbm | -7.16986 |
+| bw_model_ghz | 1.98276 |
+| bw_transistor_ghz | 1.97217 |
 
 signoff sim said of its rows:
 
-- row model_s21, met on the schematic: 0.0212861 dB (at most 0.5) at tt
-- row iip3_model, met on the schematic: -6.38325 dBm (at least -10) at tt
+- row model_s21, met on the schematic: 0.0120316 dB (at most 0.5) at tt
+- row iip3_model, met on the schematic: -7.16986 dBm (at least -10) at tt
 
 ## IIP3 against tone spacing
 
@@ -39,9 +39,9 @@ The intercept is read at -40 dBm, and the slope of the third-order products betw
 
 | spacing (MHz) | IIP3 (dBm) | slope of the products (dB/dB) |
 |---|---|---|
-| 1 | -6.38 | 3.000 |
-| 10 | -6.38 | 3.000 |
-| 100 | -6.43 | 3.000 |
+| 1 | -7.16 | 3.000 |
+| 10 | -7.17 | 3.000 |
+| 100 | -7.22 | 3.000 |
 
 ## Gain and IIP3 against input level
 
@@ -49,18 +49,18 @@ Gain is the mean transducer gain of the two tones. IIP3 is read at each level at
 
 | spacing (MHz) | level (dBm) | gain (dB) | worse product (dBm) | IIP3 read here (dBm) |
 |---|---|---|---|---|
-| 1 | -40 | 11.316 | -95.9 | -6.38 |
-| 1 | -30 | 11.213 | -65.9 | -6.43 |
-| 1 | -25 | 10.962 | -50.9 | -6.55 |
-| 1 | -20 | 10.117 | -35.9 | -6.98 |
-| 10 | -40 | 11.309 | -95.9 | -6.38 |
-| 10 | -30 | 11.206 | -65.9 | -6.43 |
-| 10 | -25 | 10.955 | -50.9 | -6.56 |
-| 10 | -20 | 10.110 | -35.9 | -6.98 |
-| 100 | -40 | 11.235 | -95.8 | -6.43 |
-| 100 | -30 | 11.133 | -65.8 | -6.48 |
-| 100 | -25 | 10.882 | -50.8 | -6.61 |
-| 100 | -20 | 10.039 | -35.8 | -7.03 |
+| 1 | -40 | 12.036 | -93.6 | -7.16 |
+| 1 | -30 | 11.913 | -63.6 | -7.23 |
+| 1 | -25 | 11.611 | -48.6 | -7.38 |
+| 1 | -20 | 10.578 | -33.6 | -7.89 |
+| 10 | -40 | 12.028 | -93.6 | -7.17 |
+| 10 | -30 | 11.905 | -63.6 | -7.23 |
+| 10 | -25 | 11.602 | -48.6 | -7.38 |
+| 10 | -20 | 10.570 | -33.6 | -7.90 |
+| 100 | -40 | 11.942 | -93.5 | -7.22 |
+| 100 | -30 | 11.820 | -63.5 | -7.28 |
+| 100 | -25 | 11.519 | -48.5 | -7.43 |
+| 100 | -20 | 10.490 | -33.5 | -7.95 |
 
 ## Output spectrum
 
@@ -68,20 +68,20 @@ Two tones at -20 dBm, 10 MHz apart, were run for 2 us after settling, with a tim
 
 | product | frequency (MHz) | power at the load (dBm) |
 |---|---|---|
-| lower tone | 1000 | -9.9 |
-| upper tone | 1010 | -9.9 |
-| 2f1 - f2 | 990 | -35.9 |
-| 2f2 - f1 | 1020 | -36.0 |
-| f2 - f1 | 10 | -110.6 |
-| 2f1 | 2000 | -113.2 |
-| f1 + f2 | 2010 | -111.6 |
-| 2f2 | 2020 | -113.2 |
-| 3f1 | 3000 | -49.1 |
-| 2f1 + f2 | 3010 | -39.6 |
-| f1 + 2f2 | 3020 | -39.6 |
-| 3f2 | 3030 | -49.2 |
+| lower tone | 1000 | -9.4 |
+| upper tone | 1010 | -9.4 |
+| 2f1 - f2 | 990 | -33.7 |
+| 2f2 - f1 | 1020 | -33.7 |
+| f2 - f1 | 10 | -119.8 |
+| 2f1 | 2000 | -122.9 |
+| f1 + f2 | 2010 | -125.6 |
+| 2f2 | 2020 | -121.9 |
+| 3f1 | 3000 | -47.2 |
+| 2f1 + f2 | 3010 | -37.7 |
+| f1 + 2f2 | 3020 | -37.7 |
+| 3f2 | 3030 | -47.3 |
 
-The largest other bin up to 5 GHz is -109.0 dBm at 500 MHz.
+The largest other bin up to 5 GHz is -109.0 dBm at 510 MHz.
 
 ## Failures
 
