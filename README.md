@@ -51,7 +51,7 @@ Three groups of core pins are drawn side by side and joined by the level above: 
 
 ## Results
 
-Every locked row is met on the extracted core at the five locked corners. The extracted columns come from `make signoff` on commit 4c53f4f (2026-12-24): the core extracted by Magic with wire resistance and capacitance, bias and testmux as schematics, 30 mismatch samples on the test rows. The schematic columns come from `make schematic` on commit 4c53f4f, which runs every bench at the same corners on the schematic netlists, so the cost of the layout can be read across. The worst corner is the corner of the worst extracted value, and test-mode figures are the worst of 30 mismatch samples at each corner.
+Every locked row is met on the extracted core at the five locked corners. The extracted columns come from `make signoff` on commit 2d0f5e8 (2026-12-24): the core extracted by Magic with wire resistance and capacitance, bias and testmux as schematics, 30 mismatch samples on the test rows. The schematic columns come from `make schematic` on commit 4c53f4f, whose cells are those of 2d0f5e8. It runs every bench at the same corners on the schematic netlists, so the cost of the layout can be read across. The worst corner is the corner of the worst extracted value, and test-mode figures are the worst of 30 mismatch samples at each corner.
 
 | row | limit | tt, extracted | worst of five, extracted | worst corner | tt, schematic | worst of five, schematic | status |
 |---|---|---|---|---|---|---|---|
@@ -91,7 +91,7 @@ Our own rows, from the same runs as the transistor rows:
 
 The design targets of the stage 1 change were not all reached. At the worst of the five corners S11 is -8.41 dB against -9 dB and NF 5.35 dB against 5.3 dB, which RF1 trades at about 0.14 dB of NF a dB of S11, and the worst replica errors are 13.8% (stage 1) and 13.0% (stage 2) against 12%. The other targets hold (S21 12.08 dB, bandwidth 1.72 GHz, S22 -9.17 dB, P1dB -20.1 dBm, 22.6 mW at tt and 23.15 mW at most over the samples). The operating point, the choice of the stage 1 slice, noise contributors, test-mode spread and the layout loss are in `doc/design.md`, and each design failure with its cause and fix in `doc/failures.md`.
 
-`doc/sparam_tt.png` shows the S-parameters and K at tt on the extracted core, plotted by `analysis.plot_sparam` from the touchstone file of `make signoff` on commit 4c53f4f. `make sparam` runs the same bench and plot on the working tree. `doc/layout.png` shows the drawn core (`make layout-plot`).
+`doc/sparam_tt.png` shows the S-parameters and K at tt on the extracted core, plotted by `analysis.plot_sparam` from the touchstone file of `make signoff` on commit 2d0f5e8. `make sparam` runs the same bench and plot on the working tree. `doc/layout.png` shows the drawn core (`make layout-plot`).
 
 ![S-parameters at tt](doc/sparam_tt.png)
 

@@ -22,7 +22,7 @@ Neeband is a 50-ohm wideband low-noise amplifier for the front end of a multista
 | source and load | 50 ohm, DC-blocked on the board |
 | test pad | 0.9 V, forced by the tester |
 
-The four corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors), ss_hot (ss, 1.62 V, 85 C, high resistors and capacitors) and ff_cold (ff, 1.98 V, -40 C, low resistors and capacitors), as locked for sign-off.
+The five corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors), ss_hot (ss, 1.62 V, 85 C, high resistors and capacitors), ff_cold (ff, 1.98 V, -40 C, low resistors and capacitors) and ff_hot (ff, 1.62 V, 85 C, low resistors and capacitors), as locked for sign-off.
 
 ## Performance
 
@@ -30,11 +30,11 @@ The tables are written by `analysis/datasheet.py` (`make datasheet`) from the fi
 
 <!-- tables -->
 
-The specification sets power at typical only. D1, the first stage's drain, sits at 0.87 V at typical rather than at 0.9 V, so that the stage 1 replica error is shared between ss_hot and ff_cold (see doc/design.md).
+The specification sets power at typical only. D1, the first stage's drain, sits at 0.906 V at typical, 6 mV above 0.9 V, which favours the stage 1 replica at ff_hot, its worst corner (see doc/design.md).
 
 ## Curves
 
-S-parameters at the four corners, extracted, from the run named above:
+S-parameters at the five corners, extracted, from the run named above:
 
 ![S-parameters over the corners](datasheet_sparam.png)
 

@@ -24,48 +24,93 @@ Neeband is a 50-ohm wideband low-noise amplifier for the front end of a multista
 | source and load | 50 ohm, DC-blocked on the board |
 | test pad | 0.9 V, forced by the tester |
 
-The four corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors), ss_hot (ss, 1.62 V, 85 C, high resistors and capacitors) and ff_cold (ff, 1.98 V, -40 C, low resistors and capacitors), as locked for sign-off.
+The five corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors), ss_hot (ss, 1.62 V, 85 C, high resistors and capacitors), ff_cold (ff, 1.98 V, -40 C, low resistors and capacitors) and ff_hot (ff, 1.62 V, 85 C, low resistors and capacitors), as locked for sign-off.
 
 ## Performance
 
 The tables are written by `analysis/datasheet.py` (`make datasheet`) from the figures of the run that they name, and are not edited by hand. In the "from" column, extracted means the drawn core extracted by Magic with wire resistance and capacitance, with the bias and the test mux as schematics, and model means the Verilog-A model fitted at the same corner.
 
-Figures over the four locked corners, from `make signoff` on commit c4c28d5.
+Figures over the 5 locked corners, extracted and model from `make signoff` on commit 2d0f5e8, schematic from `make schematic` on commit 4c53f4f.
 
-| figure | unit | tt | ss_cold | ss_hot | ff_cold | least | greatest | from |
-|---|---|---|---|---|---|---|---|---|
-| S21 at 500 MHz | dB | 11.95 | 11.92 | 11.97 | 12.11 | 11.92 | 12.11 | extracted |
-| -3 dB bandwidth | GHz | 2.14 | 1.96 | 1.85 | 2.56 | 1.85 | 2.56 | extracted |
-| largest S11, 50 MHz to 1.5 GHz | dB | -9.67 | -8.97 | -8.32 | -11.18 | -11.18 | -8.32 | extracted |
-| largest S22, 50 MHz to 1.5 GHz | dB | -10.86 | -9.62 | -8.65 | -13.49 | -13.49 | -8.65 | extracted |
-| smallest Rollett K, 1 MHz to 10 GHz |  | 6.93 | 6.86 | 6.51 | 7.36 | 6.51 | 7.36 | extracted |
-| NF at 1 GHz | dB | 4.69 | 4.08 | 5.44 | 3.80 | 3.80 | 5.44 | extracted |
-| input P1dB at 1 GHz | dBm | -16.4 | -19.3 | -17.1 | -15.9 | -19.3 | -15.9 | extracted |
-| IIP3 at 1 GHz, two tones | dBm | -6.4 | -9.4 | -7.0 | -5.9 | -9.4 | -5.9 | model |
-| model S21 against the transistors' at 1 GHz | dB | 0.021 | 0.029 | 0.035 | 0.011 | 0.011 | 0.035 | model |
-| supply power, normal mode | mW | 22.5 | 14.1 | 18.0 | 28.6 | 14.1 | 28.6 | extracted |
-| gain of a 500 MHz tone after power-up from 0 V | dB | 11.88 | 11.85 | 11.90 | 12.06 | 11.85 | 12.06 | extracted |
-| bias after start-up over operating point |  | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | extracted |
-| start-up current left | % | 0.117 | 0.002 | 0.030 | 0.283 | 0.002 | 0.283 | extracted |
+| figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | least | greatest | from |
+|---|---|---|---|---|---|---|---|---|---|
+| S21 at 500 MHz | dB | 12.77 | 12.65 | 12.59 | 12.99 | 12.08 | 12.08 | 12.99 | extracted |
+| S21 at 500 MHz | dB | 13.42 | 13.29 | 13.21 | 13.61 | 12.83 | 12.83 | 13.61 | schematic |
+| -3 dB bandwidth | GHz | 1.97 | 1.82 | 1.72 | 2.28 | 2.09 | 1.72 | 2.28 | extracted |
+| -3 dB bandwidth | GHz | 2.77 | 2.55 | 2.38 | 3.25 | 2.96 | 2.38 | 3.25 | schematic |
+| largest S11, 50 MHz to 1.5 GHz | dB | -9.81 | -9.11 | -8.41 | -11.14 | -9.80 | -11.14 | -8.41 | extracted |
+| largest S11, 50 MHz to 1.5 GHz | dB | -11.40 | -10.62 | -9.81 | -12.74 | -11.48 | -12.74 | -9.81 | schematic |
+| largest S22, 50 MHz to 1.5 GHz | dB | -11.43 | -10.14 | -9.17 | -14.44 | -12.87 | -14.44 | -9.17 | extracted |
+| largest S22, 50 MHz to 1.5 GHz | dB | -12.39 | -10.70 | -9.54 | -17.17 | -14.76 | -17.17 | -9.54 | schematic |
+| smallest Rollett K, 1 MHz to 10 GHz |  | 6.10 | 6.18 | 5.97 | 6.05 | 6.46 | 5.97 | 6.46 | extracted |
+| smallest Rollett K, 1 MHz to 10 GHz |  | 5.79 | 5.82 | 5.63 | 5.83 | 6.19 | 5.63 | 6.19 | schematic |
+| NF at 1 GHz | dB | 4.61 | 3.94 | 5.35 | 3.75 | 5.22 | 3.75 | 5.35 | extracted |
+| NF at 1 GHz | dB | 4.32 | 3.64 | 4.99 | 3.57 | 4.95 | 3.57 | 4.99 | schematic |
+| NF at 100 MHz | dB | 5.35 | 4.68 | 5.76 | 4.87 | 5.90 | 4.68 | 5.90 | extracted |
+| NF at 100 MHz | dB | 5.21 | 4.53 | 5.58 | 4.87 | 5.83 | 4.53 | 5.83 | schematic |
+| input P1dB at 1 GHz | dBm | -17.2 | -20.1 | -17.5 | -17.0 | -16.1 | -20.1 | -16.1 | extracted |
+| input P1dB at 1 GHz | dBm | -17.7 | -20.8 | -18.1 | -17.6 | -16.5 | -20.8 | -16.5 | schematic |
+| IIP3 at 1 GHz, two tones | dBm | -7.2 | -10.1 | -7.5 | -7.0 | -6.2 | -10.1 | -6.2 | model |
+| model S21 against the transistors' at 1 GHz | dB | 0.012 | 0.015 | 0.017 | 0.008 | 0.015 | 0.008 | 0.017 | model |
+| supply power, normal mode | mW | 22.6 | 14.2 | 18.5 | 27.4 | 26.2 | 14.2 | 27.4 | extracted |
+| supply power, normal mode | mW | 22.6 | 14.2 | 18.5 | 27.7 | 26.4 | 14.2 | 27.7 | schematic |
+| gain of a 500 MHz tone after power-up from 0 V | dB | 12.72 | 12.63 | 12.54 | 12.93 | 12.00 | 12.00 | 12.93 | extracted |
+| gain of a 500 MHz tone after power-up from 0 V | dB | 13.37 | 13.29 | 13.19 | 13.55 | 12.77 | 12.77 | 13.55 | schematic |
+| bias after start-up over operating point |  | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | extracted |
+| bias after start-up over operating point |  | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | schematic |
+| start-up current left | % | 0.117 | 0.002 | 0.030 | 0.283 | 0.029 | 0.002 | 0.283 | extracted |
+| start-up current left | % | 0.117 | 0.002 | 0.030 | 0.283 | 0.029 | 0.002 | 0.283 | schematic |
+| D1, stage 1 drain | V | 0.906 | 0.940 | 0.642 | 1.150 | 0.556 | 0.556 | 1.150 | extracted |
+| D1, stage 1 drain | V | 0.912 | 0.933 | 0.624 | 1.183 | 0.591 | 0.591 | 1.183 | schematic |
+| RFOUT, stage 2 drain | V | 0.898 | 0.938 | 0.637 | 1.146 | 0.549 | 0.549 | 1.146 | extracted |
+| RFOUT, stage 2 drain | V | 0.912 | 0.934 | 0.624 | 1.183 | 0.592 | 0.592 | 1.183 | schematic |
+| stage 1 current | mA | 7.38 | 5.19 | 6.74 | 8.16 | 9.47 | 5.19 | 9.47 | extracted |
+| stage 1 current | mA | 7.44 | 5.20 | 6.75 | 8.35 | 9.64 | 5.20 | 9.64 | schematic |
+| stage 2 current | mA | 4.53 | 3.15 | 4.10 | 5.00 | 5.81 | 3.15 | 5.81 | extracted |
+| stage 2 current | mA | 4.48 | 3.13 | 4.07 | 5.00 | 5.77 | 3.13 | 5.77 | schematic |
+| gm of one stage 1 slice | mS | 4.06 | 3.79 | 3.45 | 4.94 | 4.23 | 3.45 | 4.94 | extracted |
+| gm of one stage 1 slice | mS | 4.05 | 3.69 | 3.37 | 5.05 | 4.31 | 3.37 | 5.05 | schematic |
+| gds of one stage 1 slice | mS | 0.081 | 0.061 | 0.075 | 0.106 | 0.136 | 0.061 | 0.136 | extracted |
+| gds of one stage 1 slice | mS | 0.081 | 0.059 | 0.074 | 0.108 | 0.133 | 0.059 | 0.133 | schematic |
+| gm of one stage 2 slice | mS | 2.82 | 2.60 | 2.45 | 3.34 | 2.94 | 2.45 | 3.34 | extracted |
+| gm of one stage 2 slice | mS | 2.80 | 2.46 | 2.35 | 3.51 | 3.03 | 2.35 | 3.51 | schematic |
+| gds of one stage 2 slice | mS | 0.081 | 0.064 | 0.070 | 0.106 | 0.123 | 0.064 | 0.123 | extracted |
+| gds of one stage 2 slice | mS | 0.079 | 0.060 | 0.068 | 0.110 | 0.121 | 0.060 | 0.121 | schematic |
+| M1 VDS - VDSAT | V | 0.76 | 0.83 | 0.47 | 1.03 | 0.38 | 0.38 | 1.03 | extracted |
+| M1 VDS - VDSAT | V | 0.77 | 0.83 | 0.45 | 1.07 | 0.42 | 0.42 | 1.07 | schematic |
+| M2 VDS - VDSAT | V | 0.73 | 0.81 | 0.45 | 1.01 | 0.35 | 0.35 | 1.01 | extracted |
+| M2 VDS - VDSAT | V | 0.75 | 0.81 | 0.43 | 1.06 | 0.40 | 0.40 | 1.06 | schematic |
 
 Test-mode errors over 30 mismatch samples at each corner, from the same run (|20 x replica current - stage current| / stage current, tester pad at 0.9 V), extracted.
 
 | figure | corner | mean (%) | standard deviation (%) | worst (%) |
 |---|---|---|---|---|
-| stage 1 replica error | tt | 2.31 | 1.72 | 6.45 |
-| stage 1 replica error | ss_cold | 2.53 | 1.73 | 6.48 |
-| stage 1 replica error | ss_hot | 8.72 | 2.41 | 13.58 |
-| stage 1 replica error | ff_cold | 8.90 | 2.66 | 14.17 |
-| stage 2 replica error | tt | 1.52 | 1.27 | 4.59 |
-| stage 2 replica error | ss_cold | 1.93 | 1.44 | 6.63 |
-| stage 2 replica error | ss_hot | 4.55 | 1.88 | 8.56 |
-| stage 2 replica error | ff_cold | 4.94 | 2.04 | 10.34 |
+| stage 1 replica error | tt | 2.01 | 1.57 | 6.28 |
+| stage 1 replica error | ss_cold | 2.27 | 1.56 | 6.81 |
+| stage 1 replica error | ss_hot | 5.71 | 2.11 | 10.48 |
+| stage 1 replica error | ff_cold | 4.12 | 2.13 | 8.64 |
+| stage 1 replica error | ff_hot | 9.62 | 1.92 | 13.84 |
+| stage 2 replica error | tt | 2.02 | 1.52 | 6.10 |
+| stage 2 replica error | ss_cold | 2.70 | 1.90 | 6.70 |
+| stage 2 replica error | ss_hot | 4.19 | 2.52 | 10.11 |
+| stage 2 replica error | ff_cold | 5.83 | 2.53 | 10.35 |
+| stage 2 replica error | ff_hot | 7.54 | 2.31 | 12.99 |
 
-The specification sets power at typical only. D1, the first stage's drain, sits at 0.87 V at typical rather than at 0.9 V, so that the stage 1 replica error is shared between ss_hot and ff_cold (see doc/design.md).
+Slice figures against temperature at tt (1.8 V), extracted, from `make gm-temperature` on commit 4c53f4f.
+
+| figure | unit | -40 C | 27 C | 85 C | change, -40 to 85 C (%) |
+|---|---|---|---|---|---|
+| gm of one stage 1 slice | mS | 4.26 | 4.06 | 3.91 | -8.1 |
+| gm of one stage 2 slice | mS | 2.91 | 2.82 | 2.75 | -5.6 |
+| stage 1 current | mA | 6.36 | 7.38 | 8.15 | +28.1 |
+| stage 2 current | mA | 3.91 | 4.53 | 5.02 | +28.4 |
+| D1, stage 1 drain | V | 1.068 | 0.906 | 0.762 | -28.6 |
+
+The specification sets power at typical only. D1, the first stage's drain, sits at 0.906 V at typical, 6 mV above 0.9 V, which favours the stage 1 replica at ff_hot, its worst corner (see doc/design.md).
 
 ## Curves
 
-S-parameters at the four corners, extracted, from the run named above:
+S-parameters at the five corners, extracted, from the run named above:
 
 ![S-parameters over the corners](datasheet_sparam.png)
 

@@ -9,7 +9,7 @@ Stage 1 runs 7.5 mA and stage 2 4.5 mA from the bias, in 20 slices each (375 and
 - RFIN has no DC path but RF1, so it sits at the level of S2 (55 mV at tt).
 - The bias is a beta multiplier (25 uA at tt) whose NMOS devices are 8/1.33 um, far longer than the 0.23 um stage slices and at another current density. It holds the gm of its own devices to 1/R of its res_high_po resistor, and the short slices follow only partly. At tt on the extraction a stage 1 slice's gm falls from 4.26 to 3.91 mS (-8.1%) from -40 to 85 C while the stage current rises from 6.36 to 8.15 mA (`make gm-temperature` on commit 4c53f4f). The core devices are large enough that mismatch spreads the stage currents by about 2% (one sigma). A PMOS mirror of 16/2 um units gives 30 units (375 uA) to the stage 1 reference and 18 units (225 uA) to stage 2.
 
-The operating point over the corners is printed by the power bench (`op_*` figures), with gm and gds/ID of one stage 1 slice from a probe that instantiates the slice's own transistor. Extracted rows are from `make signoff` on commit 4c53f4f (the core extracted with wire resistance and capacitance, bias and testmux as schematics). Schematic rows are from `make schematic` on the same commit.
+The operating point over the corners is printed by the power bench (`op_*` figures), with gm and gds/ID of one stage 1 slice from a probe that instantiates the slice's own transistor. Extracted rows are from `make signoff` on commit 2d0f5e8 (the core extracted with wire resistance and capacitance, bias and testmux as schematics). Schematic rows are from `make schematic` on commit 4c53f4f, whose cells are the same.
 
 | corner | netlist | ID1 (mA) | ID2 (mA) | D1 (V) | RFOUT (V) | VB1 (V) | VB2 (V) | S2 (mV) | M1 VDS - VDSAT (V) | M2 VDS - VDSAT (V) | gm1 of a slice (mS) | gds/ID of a slice (1/V) | power (mW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ D1 is the dominant node: RD in parallel with what RF2 presents, loaded by M2 (20
 
 In test mode the tester forces TP at 0.9 V, TEST is high and TSEL picks the replica. The mux switches only the replica gates, between VBk and VSS, so no test current crosses a switch. The replica sits at 0.9 V while its stage's drain sits between 0.56 V (ff_hot) and 1.15 V (ff_cold), so the replica error is the drain sensitivity of a slice times that offset, plus mismatch. The slice length trades this sensitivity against noise: at 0.21 um the worst of 30 seeds reached 15.9% at ff_hot, and the slice is 0.23 um long with D1 6 mV above 0.9 V at tt (`doc/failures.md`).
 
-Stage 1 replica error over 30 samples on the extracted core, from `make signoff` on commit 4c53f4f (signed error, 20 times the replica current less the stage current, over the stage current; D1 at the nominal sample):
+Stage 1 replica error over 30 samples on the extracted core, from `make signoff` on commit 2d0f5e8 (signed error, 20 times the replica current less the stage current, over the stage current; D1 at the nominal sample):
 
 | corner | D1 (V) | mean | standard deviation | largest magnitude |
 |---|---|---|---|---|
@@ -129,7 +129,7 @@ Wire resistances of the extracted core from `make wiring`: the core of commit a2
 
 Most of what is left is in the first step from each device terminal, which the wiring cannot shorten. The extraction puts each finger's gate node at the middle of its poly, so the 160 stage 1 fingers alone give 1.68 ohm of the G1 network, and each end of RF1 carries its 23 contacts and 0.5 um of end poly (about 10 ohm), which the schematic counts too. In the extraction each device row's bulk is one node, joined to the next through the substrate, and the taps between the devices took the stage 1 bulk nodes from 13 to 100 ohm from the VSS pin to 9 to 19 ohm.
 
-The layout loss at tt, ss_hot and ff_hot, schematic against extraction, from `make schematic` and `make signoff` on commit 4c53f4f:
+The layout loss at tt, ss_hot and ff_hot, schematic against extraction, from `make schematic` on commit 4c53f4f and `make signoff` on commit 2d0f5e8, whose cells and layout are the same:
 
 | corner | S21 at 500 MHz | bandwidth | NF at 1 GHz | change of abs(S11), abs(S22) at 1.5 GHz |
 |---|---|---|---|---|
@@ -143,7 +143,7 @@ Against its budget (0.5 dB of S21 and 15% of bandwidth at tt, 0.3 dB of NF at tt
 
 ## Model
 
-`models/neeband.va` is the amplifier between its two ports: each port is a resistance in parallel with a capacitance (the pads included), and the output is a current a1 x + a3 x^3 of the input voltage through two real poles, each a ddt section. The model bench (`benches/model.py`) simulates the transistors at each corner, fits the port impedances, a1 and the poles to their S-parameters from 50 MHz to 3 GHz, and a3 to the stepped compression transient, then builds the model with OpenVAF and runs its S-parameters and a two-tone test at 1000 and 1010 MHz. From `make signoff` on commit 4c53f4f:
+`models/neeband.va` is the amplifier between its two ports: each port is a resistance in parallel with a capacitance (the pads included), and the output is a current a1 x + a3 x^3 of the input voltage through two real poles, each a ddt section. The model bench (`benches/model.py`) simulates the transistors at each corner, fits the port impedances, a1 and the poles to their S-parameters from 50 MHz to 3 GHz, and a3 to the stepped compression transient, then builds the model with OpenVAF and runs its S-parameters and a two-tone test at 1000 and 1010 MHz. From `make signoff` on commit 2d0f5e8:
 
 | corner | a1 (mS) | a3 (A/V^3) | Rin (ohm) | Rout (ohm) | poles (GHz) | S21 error at 1 GHz (dB) | IIP3 (dBm) |
 |---|---|---|---|---|---|---|---|

@@ -12,7 +12,7 @@ At L = 0.18 um the stage 1 replica error reached 17.5% at ff_cold, where D1 sits
 
 ## Replica error at a crossing of the ranges
 
-At ff, 1.98 V, -40 C with high resistors (outside the locked corners) the stage 1 replica error reached 16.6% in 2 of 30 samples. D1 sits at 1.18 V there, 0.28 V above the pad, and the slice's drain sensitivity is about 0.35 per volt. Not mended yet, because a longer slice costs NF at ss_hot. The case is listed in `signoff/pending`.
+At ff, 1.98 V, -40 C with high resistors (outside the locked corners) the stage 1 replica error reached 16.6% in 2 of 30 samples. D1 sits at 1.18 V there, 0.28 V above the pad, and the slice's drain sensitivity is about 0.35 per volt. It was not mended then, because a longer slice cost NF at ss_hot. With the slices at 0.23 um and the NF won back by the larger Cin and the substrate taps, `make crossings` on commit 2d0f5e8 gives 12.5% at most over the three crossings (`doc/crossings.md`).
 
 ## Power-up settling longer than the bench
 
@@ -103,7 +103,7 @@ The first full run on the extracted core (`make signoff`, RD 121 ohm) missed tes
 
 ## NF over mismatch on the extracted core
 
-The nf_mismatch row (the specification's 5.5 dB over 30 seeds at tt and ss_hot) is still missed at ss_hot. NF at ss_hot on the extracted core, from `signoff sim` runs of the noise bench and the `make signoff` runs named in each section above:
+The nf_mismatch row (the specification's 5.5 dB over 30 seeds at tt and ss_hot) was missed at ss_hot by the cores before this release. NF at ss_hot on the extracted core, from `signoff sim` runs of the noise bench and the `make signoff` runs named in each section above:
 
 | attempt | NF at ss_hot, nominal | worst of 30 samples | what else moved |
 |---|---|---|---|
@@ -113,7 +113,7 @@ The nf_mismatch row (the specification's 5.5 dB over 30 seeds at tt and ss_hot) 
 | stage 1 gates contacted at both ends | 5.42 dB | 5.48 dB | S11 -7.89 dB, a miss |
 | D1 centred at 0.87 V (RD 127.5 ohm), the circuit that landed | 5.44 dB | 5.51 dB | test_stage1 met |
 
-About 16% of the output noise at ss_hot comes from the wire resistance of the extracted core, spread over the G1 network, the VSS strap and S2, and no single group holds more than 6.3%. The row stays listed in `signoff/pending` with its best figure for the landed circuit.
+About 16% of the output noise at ss_hot comes from the wire resistance of the extracted core, spread over the G1 network, the VSS strap and S2, and no single group holds more than 6.3%. The row was listed in `signoff/pending` until the compact core with substrate taps and the larger Cin, which meets it with 5.40 dB as the worst of 30 samples at ss_hot (`make signoff` on commit 2d0f5e8).
 
 ## Compression run stopped at a source breakpoint
 
@@ -157,7 +157,7 @@ Wire resistance now carries 14% of the output noise at tt (17% in the old core):
 
 ## Layout loss left after the redrawn core
 
-The drawn core of this release loses 0.64 dB of S21, 29% of bandwidth and 0.30 dB of NF at tt against its schematic, and 0.37 dB of NF and 0.056 of abs(S11) at 1.5 GHz at ss_hot (`doc/design.md`, "Layout"). Copies of the extracted netlist at tt from `make signoff` on commit 4c53f4f, rerun through the sparam deck with one group scaled by 0.001, show where it sits (extracted as drawn: S21 12.77 dB, bandwidth 1.97 GHz):
+The drawn core of this release loses 0.64 dB of S21, 29% of bandwidth and 0.30 dB of NF at tt against its schematic, and 0.37 dB of NF and 0.056 of abs(S11) at 1.5 GHz at ss_hot (`doc/design.md`, "Layout"). Copies of the extracted netlist at tt from `make signoff` on commit 2d0f5e8, rerun through the sparam deck with one group scaled by 0.001, show where it sits (extracted as drawn: S21 12.77 dB, bandwidth 1.97 GHz):
 
 - Without any wire capacitance S21 is 13.11 dB and the bandwidth 2.66 GHz. The capacitance of D1, CC and F2 alone is worth 0.29 GHz and that of G2 0.19 GHz. Most of D1's share is inside the slices: the extraction gives about 5.5 fF between a stage 1 slice's drain and source nets in the devices themselves, and the strap adds 0.65 fF a slice. Cc's bottom plates put 55 fF from CC to VSS.
 - Without any wire resistance S21 is 13.07 dB. At ss_hot wire resistance carries 8.6% of the output noise: the G1 network 2.8%, which the extraction puts mostly in the finger poly (its gate node at the middle of each finger, 1.68 ohm of the network's 1.75 ohm), the VSS returns 1.7%, S2 1.1% and RFIN 0.6%.
