@@ -162,7 +162,7 @@ kit-bins: setup
 	for corner in $(LOCKED_CORNERS); do \
 	    signoff sim sweeps/kit_bins.toml kit_bins --corner $$corner --samples 0 \
 	        --out build/kit/$$corner > build/kit_$$corner.log 2>&1 || exit 1; \
-	    test `grep -c '^g[a-z]*_x[a-z0-9]*_us = ' build/kit/$$corner/spec/kit_bins/$$corner/run.log` -eq 54 \
+	    test `grep -c '^g[a-z]*_x[a-z0-9]*_us = ' build/kit/$$corner/spec/kit_bins/$$corner/run.log` -eq 66 \
 	        || { cat build/kit_$$corner.log; exit 1; }; \
 	done
 

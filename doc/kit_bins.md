@@ -38,6 +38,17 @@ Stage 2 slice, nfet_01v8 20 um, nf = 10 (W/NF = 2 um), VGS 0.8 V, VDS 0.5 V, gds
 | 0.2501 | 46.5 (2.24) | 26.4 (1.50) | 44.9 (2.04) | 44.9 (2.32) | 66.6 (2.72) |
 | 0.26 | 46.5 (2.25) | 26.5 (1.53) | 44.7 (2.04) | 45.1 (2.36) | 66.9 (2.71) |
 
+Start-up nfet, nfet_01v8 1 um, nf = 1, VGS 0.8 V, VDS 0.5 V, gds in uS (gm in uS), from `make kit-bins` on the commit that adds this table:
+
+| L (um) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0.2499 | 2.33 (93.3) | 1.19 (44.5) | 2.12 (77.8) | 2.62 (107.6) | 3.91 (133.8) |
+| 0.25 | 2.33 (93.3) | 1.05 (47.3) | 1.94 (81.1) | 2.70 (100.8) | 3.95 (128.9) |
+| 0.2501 | 2.32 (93.3) | 1.05 (47.4) | 1.94 (81.1) | 2.69 (100.8) | 3.94 (128.9) |
+| 0.29 | 2.07 (97.3) | 1.02 (56.8) | 1.83 (82.1) | 2.19 (111.7) | 3.30 (125.9) |
+| 0.3 | 2.07 (97.1) | 1.03 (58.1) | 1.84 (81.6) | 2.19 (112.6) | 3.28 (124.2) |
+| 0.31 | 2.07 (96.7) | 1.04 (59.1) | 1.83 (80.8) | 2.19 (113.0) | 3.26 (122.3) |
+
 Bias mirror unit, pfet_01v8 16 um, nf = 2, VSG 1.2 V, VSD 0.5 V, gm in uS:
 
 | L (um) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
@@ -50,6 +61,7 @@ What the sweep shows:
 
 - The edge at 0.18 um is a step at every corner but tt. At ff the bin above it is an outlier over its first few nanometres: gds at ff_hot is 237.5 uS at 0.1799 um, 416.9 uS at 0.18 and 0.1801 um, 288.0 uS at 0.185 um and 212.0 uS at 0.19 um, and ff_cold shows the same shape (176, 303, 207 and 149 uS). At ss the step goes the other way in gds and raises gm by 6 to 15%. The bin below the edge is smooth up to 0.1799 um at every corner.
 - The edge at 0.25 um is a step too: at ff_hot gds falls from 93.7 to 79.1 uS and gm from 3.48 to 3.29 mS across it, while at ss it rises. Above the edge gds no longer falls with L up to 0.26 um.
+- The start-up nfet, drawn at 0.3 um, sits 0.05 um above the 0.25 um edge, where a 1 um device steps by 9 to 12% in gds and 4 to 6% in gm at ss, and by up to 6% in gm at ff. Across 0.29 to 0.31 um its gm moves by at most 4% at any corner, smoothly with L.
 - The pfet mirror unit at L = 2 um shows no step across its edge (gm within 1% from 1.99 to 2.01 um at every corner).
 
 So no transistor of the core is drawn within 0.01 um of 0.18 or 0.25 um. Lengths between 0.18 and 0.19 um are avoided too, because the outlier at ff reaches that far.
