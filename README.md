@@ -77,6 +77,26 @@ Every locked row is met on the extracted core at the five locked corners. The ex
 | flow: worst setup or hold slack, fast corner, 5% derate | at least 0 ns | 0.316 ns | | | | | met, routed test_ctrl |
 | flow: routed DRC and antenna violations | 0 | 0 | | | | | met, routed test_ctrl |
 
+Every row at each of the five locked corners, extracted (the model rows from the model fitted to the extracted core), from the same `make signoff` on commit 2d0f5e8. The schematic figures at each corner are in `doc/datasheet.md`.
+
+| row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| S21 at 500 MHz (dB) | 12.77 | 12.65 | 12.59 | 12.99 | 12.08 |
+| -3 dB bandwidth (GHz) | 1.97 | 1.82 | 1.72 | 2.28 | 2.09 |
+| largest S11 (dB) | -9.81 | -9.11 | -8.41 | -11.14 | -9.80 |
+| largest S22 (dB) | -11.43 | -10.14 | -9.17 | -14.44 | -12.87 |
+| smallest K | 6.10 | 6.18 | 5.97 | 6.05 | 6.46 |
+| NF at 1 GHz (dB) | 4.61 | 3.94 | 5.35 | 3.75 | 5.22 |
+| input P1dB (dBm) | -17.2 | -20.1 | -17.5 | -17.0 | -16.1 |
+| power-up gain (dB) | 12.72 | 12.63 | 12.54 | 12.93 | 12.00 |
+| start-up current left (%) | 0.117 | 0.002 | 0.030 | 0.283 | 0.029 |
+| M1 VDS - VDSAT (V) | 0.76 | 0.83 | 0.47 | 1.03 | 0.38 |
+| M2 VDS - VDSAT (V) | 0.73 | 0.81 | 0.45 | 1.01 | 0.35 |
+| model IIP3 at 1 GHz (dBm) | -7.2 | -10.1 | -7.5 | -7.0 | -6.2 |
+| model S21 error at 1 GHz (dB) | 0.012 | 0.015 | 0.017 | 0.008 | 0.015 |
+| stage 1 replica error, worst of 30 (%) | 6.3 | 6.8 | 10.5 | 8.6 | 13.8 |
+| stage 2 replica error, worst of 30 (%) | 6.1 | 6.7 | 10.1 | 10.3 | 13.0 |
+
 The model rows come from the model bench of the same run, which simulates the transistors at each corner, fits the Verilog-A model to them and runs it. The larger Cin raised the gain by 0.6 dB, which took the model's IIP3 at ss_cold just under its stretch target. The logic and flow rows have no corner; they come from the same run (the flow with its own slow and fast Liberty corners). The datasheet, `doc/datasheet.md`, gives every figure over the five corners with its source, and `doc/model_records.md` the longer records on the model.
 
 Our own rows, from the same runs as the transistor rows:

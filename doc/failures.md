@@ -32,6 +32,9 @@ A single multi-finger device for the K = 8 side of the beta multiplier did not s
 - ngspice in `ngbehavior=hsa`, which the sign-off tool sets, gave S21 0.9 dB lower than the default mode on the same netlist. Every design run is made in that mode.
 - In that mode vector names keep their case, so the benches write lower-case node names for the figures' vectors.
 - An nfet_01v8 whose width is passed as a parameter expression (w={W} with W = 30) runs 9% less current at ff_hot and 4% less at ss_hot than the same device with w=30 written out, and the same at tt (one operating point each, 30/0.18 um at VGS 0.8 V). A sweep of M1's width through a parameter gave 0.6 dB more S21 at ff_hot than the same width written out. Every cell and bench writes device sizes out, as the extraction does, and sweeps substitute the numbers into the text.
+- `make schematic` ran each bench once a corner into one folder, and `signoff sim` empties its folder at each call, so only ff_hot was left for the datasheet's schematic column. Each bench now runs its five corners in one call.
+- `signoff run signoff/neeband.toml --only faults` writes to the same folder as the full run and empties it first, so it removed the figures of the last `make signoff`. The full run was made again on commit 2d0f5e8, and the partial run is not used while a full run's figures are still needed.
+- The stage 1 replica row over 30 seeds draws its mismatch per device of the netlist, so a layout change that adds or reorders devices draws other seeds for every device. Between two drawings at 0.22 um the mean moved from 9.5% to 10.4% and the worst sample from 12.6% to 14.7%. Its margin is read from the mean and sigma as well as the worst sample.
 
 ## Match lost to the poly contact resistance
 
