@@ -45,13 +45,8 @@ CORNER_ROWS = (
 SCHEMATIC_SKIPS = ("model",)
 
 # SLICE FIGURES AGAINST TEMPERATURE AT TT
-TEMPERATURE_ROWS = (
-    ("power", "op_gm1_ms", "gm of one stage 1 slice", "mS", 2),
-    ("power", "op_gm2_ms", "gm of one stage 2 slice", "mS", 2),
-    ("power", "op_id1_ma", "stage 1 current", "mA", 2),
-    ("power", "op_id2_ma", "stage 2 current", "mA", 2),
-    ("power", "op_d1_v", "D1, stage 1 drain", "V", 3),
-)
+TEMPERATURE_FIGURES = ("op_gm1_ms", "op_gm2_ms", "op_id1_ma", "op_id2_ma", "op_d1_v")
+TEMPERATURE_ROWS = tuple(next(row for row in CORNER_ROWS if row[1] == name) for name in TEMPERATURE_FIGURES)
 
 # TEST-MODE FIGURES OVER THE MISMATCH SAMPLES
 TEST_ROWS = (
