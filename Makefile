@@ -89,7 +89,8 @@ schematic: setup
 # gm-temperature, with noise sweeps of its own. The datasheet names the commit
 # of the working tree, so run those three on that commit first.
 SIGNOFF_SPEC := build/signoff/neeband/spec
-DATASHEET_RUN = `make signoff` on commit $(shell git describe --always --dirty)
+WORKING_COMMIT = $(shell git describe --always --dirty)
+DATASHEET_RUN = `make signoff` on commit $(WORKING_COMMIT)
 
 datasheet: setup layout
 	test -d $(SIGNOFF_SPEC) || { echo "no $(SIGNOFF_SPEC): run make signoff first"; exit 1; }
@@ -99,8 +100,8 @@ datasheet: setup layout
 	done; wait
 	$(PYTHON) -m analysis.plot_datasheet $(SIGNOFF_SPEC) build/datasheet doc
 	$(PYTHON) -m analysis.datasheet $(SIGNOFF_SPEC) doc/datasheet.in.md doc/datasheet.md --run '$(DATASHEET_RUN)' \
-	    --schematic build/schematic '`make schematic` on commit $(shell git describe --always --dirty)' \
-	    --temperature $(GM_TEMPERATURE)/spec '`make gm-temperature` on commit $(shell git describe --always --dirty)'
+	    --schematic build/schematic '`make schematic` on commit $(WORKING_COMMIT)' \
+	    --temperature $(GM_TEMPERATURE)/spec '`make gm-temperature` on commit $(WORKING_COMMIT)'
 
 # TOUCHSTONE FILES FOR A RECEIVER BUDGET, OUTSIDE CI
 touchstone: setup layout
@@ -127,7 +128,7 @@ decode: setup
 # the target fails when one failed.
 MODEL_CONFIG ?= signoff/neeband.toml
 MODEL_RECORDS ?= $(CURDIR)/build/model_records
-MODEL_RECORDS_RUN = `make model-records` on commit $(shell git describe --always --dirty)
+MODEL_RECORDS_RUN = `make model-records` on commit $(WORKING_COMMIT)
 
 model-records: setup layout
 	rm -rf $(MODEL_RECORDS)
@@ -156,7 +157,7 @@ gm-temperature: setup layout
 	grep -o 'power tt temp=[-0-9.]*\|op_gm[12]_ms=[0-9.]*\|op_gds[12]_ms=[0-9.]*' build/gm_temperature.log
 
 # MODEL BINS OF THE KIT, OUTSIDE CI
-# gm and gds of 27 single devices across the L bin edges at the locked
+# gm and gds of 33 single devices across the L bin edges at the locked
 # corners, for doc/kit_bins.md.
 kit-bins: setup
 	for corner in $(LOCKED_CORNERS); do \
