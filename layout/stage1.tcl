@@ -510,12 +510,12 @@ for {set k 0} {$k < 4} {incr k} {
     for {set row 0} {$row < $cin_rows} {incr row} {
         place stage1 stage1_cin cin[expr {$k + 4 * $row}] $x [expr {$cin_lo + $capy + $row * (2 * $capy + $cap_gap)}]
     }
-    set sx0 [expr {max($x + ($plate_x0 + $plate_x1 - $strap_w) / 2, $band_x0)}]
+    set strap_x0 [expr {$x + ($plate_x0 + $plate_x1 - $strap_w) / 2}]
+    set sx0 [expr {max($strap_x0, $band_x0)}]
     set sx1 [expr {min($sx0 + $strap_w, $x + $plate_x1, $band_x1)}]
     lappend straps [list $sx0 $sx1]
     rect m4 $sx0 $band_lo $sx1 [expr {$cin_lo + 1.0}]
-    set x0 [expr {$x + ($plate_x0 + $plate_x1 - $strap_w) / 2}]
-    rect m4 $x0 [expr {$cin_lo + $capy}] [expr {$x0 + $strap_w}] [expr {$cin_hi - $capy}]
+    rect m4 $strap_x0 [expr {$cin_lo + $capy}] [expr {$strap_x0 + $strap_w}] [expr {$cin_hi - $capy}]
 }
 rect m3 $cin_x0 $cin_lo $cin_x1 $cin_hi
 pin RFIN metal3 0 [expr {$cin_lo + $capy - 1.0}] 2.5 [expr {$cin_lo + $capy + 1.0}]
