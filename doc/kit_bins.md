@@ -38,7 +38,7 @@ Stage 2 slice, nfet_01v8 20 um, nf = 10 (W/NF = 2 um), VGS 0.8 V, VDS 0.5 V, gds
 | 0.2501 | 46.5 (2.24) | 26.4 (1.50) | 44.9 (2.04) | 44.9 (2.32) | 66.6 (2.72) |
 | 0.26 | 46.5 (2.25) | 26.5 (1.53) | 44.7 (2.04) | 45.1 (2.36) | 66.9 (2.71) |
 
-Start-up nfet, nfet_01v8 1 um, nf = 1, VGS 0.8 V, VDS 0.5 V, gds in uS (gm in uS), from `make kit-bins` on the commit that adds this table:
+Start-up nfet, nfet_01v8 1 um, nf = 1, VGS 0.8 V, VDS 0.5 V, gds in uS (gm in uS), from `make kit-bins` on commit 91d5245:
 
 | L (um) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
