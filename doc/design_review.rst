@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through two reviews before design work. Each took only the requirements and the plan, and worked concrete cases through the plan without a simulator. The first cut was then reviewed by reading its cells, benches and run folders, with a few single-corner runs on copies of the cells. The table keeps each failing case, its severity, the fix and the run or test that now covers it. Rows 1 to 9 are from the first review, rows 10 to 12 from the second, rows 13 to 18 from the review of the first cut, rows 19 to 25 from the review of the drawn core, rows 26 to 29 from the review of revision 4 of the plan, rows 30 to 34 from a fresh review of the cascode as sized, rows 35 to 41 from the review of the cascode attempt, rows 42 to 46 from the review of revision 5, row 47 from the plain slice on the landed extraction and rows 48 to 51 from the review of the stage 1 change. Figures named in the last column are printed by ``signoff run signoff/neeband.toml`` and ``signoff run signoff/core.toml``.
+The plan went through two reviews before design work. Each took only the requirements and the plan, and worked concrete cases through the plan without a simulator. The first cut was then reviewed by reading its cells, benches and run folders, with a few single-corner runs on copies of the cells. The table keeps each failing case, its severity, the fix and the run or test that now covers it. Rows 1 to 9 are from the first review, rows 10 to 12 from the second, rows 13 to 18 from the review of the first cut, rows 19 to 25 from the review of the drawn core, rows 26 to 29 from the review of revision 4 of the plan, rows 30 to 34 from a fresh review of the cascode as sized, rows 35 to 41 from the review of the cascode attempt, rows 42 to 46 from the review of revision 5, row 47 from the plain slice on the landed extraction, rows 48 to 51 from the review of the stage 1 change and row 52 from a run of the extracted core with larger pads and ground inductance. Figures named in the last column are printed by ``signoff run signoff/neeband.toml`` and ``signoff run signoff/core.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -215,3 +215,7 @@ The plan went through two reviews before design work. Each took only the require
      - a document fault that can lead to the wrong circuit
      - Only the diode over a res_high_po was built, on a branch of 187.5 uA.
      - the cascode's sizing (not landed)
+   * - README and datasheet named neither 100 fF pads nor ideal ground. With 200 fF pads and 1 nH ground bond, K falls below 1 at ff_cold.
+     - document fault
+     - Both name them, and exclude the package.
+     - no run, documents only

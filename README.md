@@ -51,7 +51,7 @@ Three groups of core pins are drawn side by side and joined by the level above: 
 
 ## Results
 
-Every locked row is met on the extracted core at the five locked corners. The extracted columns come from `make signoff` on commit 2d0f5e8 (2026-12-24): the core extracted by Magic with wire resistance and capacitance, bias and testmux as schematics, 30 mismatch samples on the test rows. The schematic columns come from `make schematic` on commit 4c53f4f, whose cells are those of 2d0f5e8. It runs every bench at the same corners on the schematic netlists, so the cost of the layout can be read across. The worst corner is the corner of the worst extracted value, and test-mode figures are the worst of 30 mismatch samples at each corner.
+Every locked row is met on the extracted core at the five locked corners, with 100 fF on each RF pin and ideal supply and ground at the pins. The extracted columns come from `make signoff` on commit 2d0f5e8 (2026-12-24): the core extracted by Magic with wire resistance and capacitance, bias and testmux as schematics, 30 mismatch samples on the test rows. The schematic columns come from `make schematic` on commit 4c53f4f, whose cells are those of 2d0f5e8. It runs every bench at the same corners on the schematic netlists, so the cost of the layout can be read across. The worst corner is the corner of the worst extracted value, and test-mode figures are the worst of 30 mismatch samples at each corner.
 
 | row | limit | tt, extracted | worst of five, extracted | worst corner | tt, schematic | worst of five, schematic | status |
 |---|---|---|---|---|---|---|---|

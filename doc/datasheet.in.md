@@ -21,6 +21,10 @@ Neeband is a 50-ohm wideband low-noise amplifier for the front end of a multista
 | temperature | -40 to 85 C |
 | source and load | 50 ohm, DC-blocked on the board |
 | test pad | 0.9 V, forced by the tester |
+| RF pin load | 100 fF on RFIN and on RFOUT for the pads, included in every figure |
+| supply and ground | VDD and VSS ideal at the pins, with no decoupling inside the IP |
+
+The package is not covered. Inductance in the VSS return lowers S11 and Rollett K, and with 1 nH of ground bond and 200 fF pads K falls below 1 at ff_cold.
 
 The five corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors), ss_hot (ss, 1.62 V, 85 C, high resistors and capacitors), ff_cold (ff, 1.98 V, -40 C, low resistors and capacitors) and ff_hot (ff, 1.62 V, 85 C, low resistors and capacitors), as locked for sign-off.
 
